@@ -1,0 +1,33 @@
+SUNTAP noise figure at 1.5 GHz in normal operation, .noise estimate
+
+.include ../ip/suntap.spice
+.include board.spice
+
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
+xrf port1 rfin lsrc 0 board_rf
+xsupply supply vdd board_vdd
+xload rfout atb pass fail 0 board_load
+xtonepad tone 0 board_tone
+
+vsupply supply 0 {vdd}
+
+* 50 ohm source, and the output port as a noiseless 50 ohm load behind a dc block
+vsource source 0 dc 0 ac 1
+rsource source port1 50
+cblock rfout port2 100n
+rport2 port2 0 50 noisy=0
+
+* test pins idle: tone terminated, clock and test enable low
+rtone tone 0 50
+rclk clk 0 50
+rten test_en 0 50
+vvref vrefgen 0 0.175
+rvref vrefgen vref 50
+
+.control
+set num_threads=1
+noise v(port2) vsource lin 1 1.5g 1.5g
+.include lib/nf.inc
+.endc
+
+.end

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was read for faults before any design work, by readings that had no part in writing it and worked each
+case by hand with numbers. Cases 1 to 9 come from that first review, cases 10 and 11 from a second reading of the
+plan and the specification. The table gives each failing case as it stood in the plan, the fix, and the test or run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The hold capacitor tracked the detector node for only 20 ns, starting from wherever it floated while TEST_EN was
+       low. Charge sharing with the RC node left it 50 to 140 mV off, so a healthy part failed a check.
+     - breaks pass, pass_mc
+     - sample is high from the first cycle of test mode to cycle 19, and hold and the comparator both take the
+       follower output detbuf, so the hold capacitor never loads the RC node.
+     - rows pass and pass_mc; ``make review-hold`` runs the self-test at tt with hold forced to 0 V and to VDD
+       before the test starts
+   * - 2
+     - A -10 dBm generator into the unterminated TONE pad gives the pad the full EMF, and a voltage at RFIN is not a
+       power into the core, so the detector step was taken at the wrong stimulus by 6 to 12 dB.
+     - breaks det_step, det_step_nocas, pass, fail
+     - The core-input level is defined by RF-port equivalence at RFOUT. The self-test benches calibrate the
+       generator in the same deck, print tone_core_dbm, and print no row figure when it is more than 0.5 dB off.
+     - row atten (bench inj); tone_core_dbm of selftest and selftest_nocas at every corner
+   * - 3
+     - The model was fitted into a 50 ohm load that the chip never presents. With the mixer alone the tank gave
+       35 dB of gain and the output stage limited IIP3 near -20 dBm.
+     - breaks iip3 and the model
+     - IIP3 is taken with the 50 ohm source and the mixer load, and the load resistor in lna_core sets the output
+       impedance near 50 to 100 ohm.
+     - rows iip3 and model_s21 (the model bench is not built yet and is listed in signoff/pending)
+   * - 4
+     - t_start measured to 2 % of the final supply current passes a bias stuck at zero current.
+     - breaks startup
+     - t_start runs from the end of the ramp to 2 % of the operating current of a forced start in the same deck,
+       and a bias that never starts prints the whole run.
+     - row startup at both ramps; the planted fault ``tests/faults/no_startup.patch`` must fail it
+   * - 5
+     - An 8 to 25 kOhm gate-bias resistor and a 100 pF board DC block give a 1.5 us pole, and the core current
+       takes 8.6 us to settle.
+     - breaks startup
+     - The board DC block is 22 pF, and the gate-bias resistor times the DC block stays under 0.8 us.
+     - row startup at tramp = 100n, every corner
+   * - 6
+     - In test mode a high-impedance tank let RFOUT swing past VDD at ff_cold, taking M2's drain-source voltage
+       over 1.98 V.
+     - degrades reliability
+     - The load resistor keeps RFOUT near 0.2 V peak. The self-test bench prints M2's peak drain-source voltage.
+     - vds_peak_v of selftest at every corner, in the datasheet
+   * - 7
+     - The pad, the injector and M1's Miller Cgd were left out of the input budget, so S11 at 0.5 nH was
+       -5.6 to -8.9 dB at the planned current.
+     - breaks s11
+     - The sizing script includes every shunt at RFIN, the injector is held to 70 fF, the cascode is twice M1's
+       width, and the real part is centred near 45 ohm, which takes 8 to 10 mA.
+     - ``make sizing`` (doc/sizing.txt); row s11 at 0.5 nH at ss_hot; row power at tt
+   * - 8
+     - The CPU estimate left out the planted faults, the drawn blocks' configurations and the calibration runs.
+     - breaks CI on small machines
+     - Rows and faults are counted with a ceiling a run. cmp_offset takes one short run a sample.
+     - the signoff run time, recorded in the README from the CI log
+   * - 9
+     - The 17.5 mV threshold is 3.1 sigma of a 4 mV comparator from each row, with nothing left for baseline
+       drift, sigma uncertainty, kickback or charge injection.
+     - degrades margin
+     - The sample ends at cycle 19 after the detector has settled, the comparator is designed for 3 mV sigma, and
+       hold-node errors are budgeted under 2 mV.
+     - row cmp_offset (30 samples); rows det_step_mc, pass_mc and fail_mc
+   * - 10
+     - The flags were proven only with the tone recalibrated for each part, which a tester cannot do. A healthy
+       part with 23 dB of attenuation at the tester's single -10 dBm level gets -33 dBm at the core, half the
+       square-law step, and can read FAIL.
+     - breaks the production test
+     - Both self-test benches also run the sequence at the datasheet's fixed TONE level of -10 dBm, and the
+       detector step is sized for the attenuation spread.
+     - rows pass_fixed, fail_fixed, pass_fixed_mc and fail_fixed_mc of the project's configuration
+   * - 11
+     - No ATB load was given. A 50 pF tester channel on the follower that also fed the comparator slows the
+       comparator input and can change the flags.
+     - degrades det_settle and the flags
+     - ATB has its own follower in pdet, so its load cannot reach detbuf. The ATB load is stated in the pin table
+       (2 pF, in board.spice for every self-test run).
+     - row det_settle with 2 pF on ATB; row pass_heavy_atb with 50 pF on ATB at tt

@@ -1,0 +1,15 @@
+* a signal that leaves the band at 120 ns and stays out is not settled: the whole 90 ns window
+vstep a 0 pwl(0 1 50n 1 50.01n 0.9 120n 0.9 120.01n 0.95)
+rfilter a b 100
+cfilter b 0 1p
+.control
+tran 0.05n 150n
+let sig = v(b)
+let settle_final = 0.9
+let settle_band = 0.005
+let settle_from = 50e-9
+let settle_to = 140e-9
+.include ../../benches/lib/settle.inc
+print settle
+.endc
+.end
