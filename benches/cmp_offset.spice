@@ -2,8 +2,10 @@ SUNTAP comparator offset, one mismatch sample, input ramp with the comparator cl
 
 .include ../ip/sarm.spice
 
-* detbuf sits about 0.96 V below the supply at every corner; ramp span and clocking
+* detbuf sits about 0.96 V below the supply at every corner
 .param cm={vdd - 0.96}
+
+* ramp and clocking
 .param span=32m
 .param period=20n
 .param high=4n

@@ -18,8 +18,8 @@ xtgp detbuf sampb hold vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.
 * hold cap
 xch hold vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* threshold cap, one ninth of the rest of the hold node (hold cap, comparator gate, switch, wire)
-xcs hold plate sky130_fd_pr__cap_mim_m3_1 W=6.64 L=6.64
+* threshold cap, one ninth of the rest of the hold node (hold cap, the comparator input of about 60 fF, switch, wire)
+xcs hold plate sky130_fd_pr__cap_mim_m3_1 W=6.85 L=6.85
 
 * plate to vref while sampling, then to vss
 xpref vref sampd plate vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,12 +8,11 @@ xcd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 
 xcd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * inn sampler
-* inf copies the hold node so that kickback lands as common mode on two equal floating nodes.
-* the switch opens on clk, one clkd delay before the core starts. the parallel poly resistor
-* keeps inf tracking where the switch is off at low supply (about 0.8 to 1.05 V at ss_cold).
+* inf floats during a decision like the hold node, so kickback lands on both inputs as common mode.
+* the switch opens on clk, one inverter delay before the core starts on clkd.
 xsw_n inn clkb inf vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_p inn clk inf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 20 kohm
+* about 20 kohm, keeps inf tracking where the switch is off at low supply (0.8 to 1.05 V at ss_cold)
 xrsw inn inf vss sky130_fd_pr__res_high_po W=0.35 L=20
 * 0.91 pF, equal to the hold node in bline
 xcinf inf vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
@@ -21,17 +20,17 @@ xcinf inf vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 * nmos input pair, 8 um2 each for 1.3 mV vth sigma a device
 xinn1 x1 inp sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xinn2 x2 inf sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* tail, about 0.3 mA, large against the sinks so they cost little gain at high common mode
+* tail, about 0.26 mA, large against the sinks so they cost little gain at high common mode
 xtailn sn clkd vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos input pair, same area, carries the decision below about 0.6 V common mode
 xinp1 x1 inp tp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xinp2 x2 inf tp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* always on, about 50 uA. it draws nothing in precharge because x1 and x2 sit at vdd
+* always on, about 60 uA, and it draws nothing in precharge because x1 and x2 sit at vdd
 xtailp tp vss vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode sinks
-* each sinks about twice half the pmos tail at every corner, so x1 and x2 fall even with the nmos pair off.
+* each takes more than twice half the pmos tail at every corner, so x1 and x2 fall with the nmos pair off.
 * 6 um2 keeps their mismatch under 0.5 mV at the input.
 xsink1 x1 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 x2 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +42,7 @@ xlatp1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xlatp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge, minimum size
-* sn is precharged too, so every node on the input gates returns to the same level after a decision
+* sn is precharged too, so that the hold node returns to its level after every decision
 xpre_o1 o1 clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_o2 o2 clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_x1 x1 clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,7 +50,7 @@ xpre_x2 x2 clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 xpre_sn sn clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverters
-* o1 and o2 see the same load whatever the sr state. the sr gates on them directly gave 20 mV of hysteresis.
+* o1 and o2 must see the same load whatever the sr state, or the latch shows hysteresis
 xset_p set o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_n set o1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrst_p rst o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
