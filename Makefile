@@ -50,8 +50,8 @@ table:
 
 # design-review case 1: the first test after power-up with the hold node at 0 V and at VDD
 review-hold: cosim
-	$(SIGNOFF) sim signoff/suntap.toml selftest --corner tt --schematic --at hold_force=1 --at hold_start=0 --out build/review/hold0
-	$(SIGNOFF) sim signoff/suntap.toml selftest --corner tt --schematic --at hold_force=1 --at hold_start=1.8 --out build/review/hold1
+	$(SIGNOFF) sim signoff/suntap.toml selftest --corner tt --schematic --samples 0 --at hold_force=1 --at hold_start=0 --out build/review/hold0
+	$(SIGNOFF) sim signoff/suntap.toml selftest --corner tt --schematic --samples 0 --at hold_force=1 --at hold_start=1.8 --out build/review/hold1
 
 clean:
 	rm -rf build

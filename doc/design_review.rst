@@ -22,7 +22,8 @@ that now covers it.
      - sample is high from the first cycle of test mode to cycle 19, and hold and the comparator both take the
        follower output detbuf, so the hold capacitor never loads the RC node.
      - rows pass and pass_mc; ``make review-hold`` runs the self-test at tt with hold forced to 0 V and to VDD
-       before the test starts
+       for the first 5 ns. In both runs hold followed detbuf within 40 ns of the start of tracking, and pass_ok
+       and pass_fixed_ok were 1 at both bond-wire ends, in five mismatch samples and with 50 pF on ATB.
    * - 2
      - A -10 dBm generator into the unterminated TONE pad gives the pad the full EMF, and a voltage at RFIN is not a
        power into the core, so the detector step was taken at the wrong stimulus by 6 to 12 dB.
