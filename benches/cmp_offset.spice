@@ -17,7 +17,7 @@ vsupply vdd 0 {vdd}
 vhold holdsrc 0 {cm}
 rhold holdsrc hold 1g
 xchold hold 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-xcthr hold 0 sky130_fd_pr__cap_mim_m3_1 W=6.64 L=6.64
+xcthr hold 0 sky130_fd_pr__cap_mim_m3_1 W=6.85 L=6.85
 cwhold hold 0 5f
 
 * detbuf as a follower output, ramped down so that comp rises once

@@ -28,21 +28,29 @@ proc run_case {name} {
         if {![string is integer -strict $exitcode]} { set exitcode 1 }
     }
     set values [dict create]
+    set unparsed [dict create]
     set errors {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key value] && [string is double -strict $value]} {
-            dict lappend values [string tolower $key] $value
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key value]} {
+            if {[string is double -strict $value] && ![string match -nocase *nan* $value]} {
+                dict lappend values [string tolower $key] $value
+            } else {
+                dict lappend unparsed [string tolower $key] $value
+            }
         }
         if {[regexp -nocase {^\s*error|failed!|aborted|timestep too small} $line]} {
             lappend errors [string trim $line]
         }
     }
-    return [dict create values $values errors $errors exit $exitcode log $text]
+    return [dict create values $values unparsed $unparsed errors $errors exit $exitcode log $text]
 }
 
 # the single value printed under a name, or an error
 proc value_of {result key} {
     set values [dict get $result values]
+    if {[dict exists [dict get $result unparsed] $key]} {
+        error "$key was printed as [dict get [dict get $result unparsed] $key], not a number"
+    }
     if {![dict exists $values $key]} {
         error "no figure $key was printed"
     }
