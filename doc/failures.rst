@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while designing, with its cause and the fix that was made. The figures in these notes
+come from the block-level runs made when each failure was met, one bench at one corner with ngspice or ``signoff
+sim``; those development decks are not kept in the repository.
 
 Co-simulation
 -------------
