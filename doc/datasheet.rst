@@ -166,7 +166,7 @@ The cycle table is in the README.
      - selftest
    * - Comparator offset sigma, 30 samples at tt
      - at most 4 mV
-     - 1.88 mV
+     - 1.86 mV
      - cmp_offset
    * - Peak drain-source voltage of the cascode device in test mode
      - at most 1.98 V

@@ -49,7 +49,7 @@ built yet. The whole table, with every locked and project row, is in [spec/table
 | Flags read PASS, healthy core, and FAIL, cascode bias removed | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | schematic |
 | Flags at the fixed -10 dBm TONE level | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | schematic |
 | TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 1 nH | selftest | schematic |
-| Comparator offset sigma, untrimmed | at most 4 mV | 1.88 mV | tt, 30 samples | cmp_offset | schematic |
+| Comparator offset sigma, untrimmed | at most 4 mV | 1.86 mV | tt, 30 samples | cmp_offset | schematic |
 | IIP3 | at least -12 dBm | not measured | | model (not built) | model |
 | Model S21 against the transistors | within 1 dB | not measured | | model (not built) | model |
 | NF at typical (stretch) | at most 3.0 dB | 0.96 dB | tt, 1 nH | noise | schematic |
@@ -59,7 +59,7 @@ The noise figures come from ngspice's .noise with the source taken at 290 K, and
 nfet_01v8 model has no gate resistance of its own (the schematic adds it as a poly resistor), and ngspice has no
 periodic noise analysis.
 
-The CI run of `signoff run signoff/suntap.toml` took 301 s on 8 cores, and the whole of `.ci/run` 348 s. Each
+The CI run of `signoff run signoff/suntap.toml` took 294 s on 8 cores, and the whole of `.ci/run` 346 s. Each
 whole-circuit self-test transient takes well under 150 s of CPU at tt: `signoff sim` of selftest alone (two
 420 ns transients) took 51 s of CPU, and of selftest_nocas (a 420 ns and an 860 ns transient) 74 s.
 

@@ -22,7 +22,7 @@
 | detector step, core healthy, mismatch | at least 30 | 108.77 | mV | tt lbond=0.75n sample 1 | 108.77 | 111.08 | met on the schematic |
 | flags read PASS with the core healthy, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | flags read FAIL with the cascode bias removed, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
-| comparator offset sigma, untrimmed | at most 4 | 1.8813 | mV | tt, sigma of 30 samples | 1.8813 | 1.8813 | met on the schematic |
+| comparator offset sigma, untrimmed | at most 4 | 1.8583 | mV | tt, sigma of 30 samples | 1.8583 | 1.8583 | met on the schematic |
 | sequencer self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | sequencer routed by the stock flow, violations | at most 0 |  |  |  |  |  | not measured |
