@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] common.tcl]
 # the offset_mv figures of one case and whether the measurement reported an error
 proc offset_case {name} {
     set result [run_case offset_$name.spice]
+    if {[dict exists [dict get $result unparsed] offset_mv]} {
+        error "offset_mv was printed as [dict get [dict get $result unparsed] offset_mv], not a number"
+    }
     set values [dict get $result values]
     set figures [expr {[dict exists $values offset_mv] ? [dict get $values offset_mv] : {}}]
     return [list $figures [regexp {offset: error} [dict get $result log]]]
