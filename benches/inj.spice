@@ -15,26 +15,27 @@ xvdd supply vdd board_vdd
 * rf generator
 vrf erf 0 dc 0 ac 1
 rrf erf port 50
-xrf port rfin lsrc 0 board_rf
+xrf port rfin lsrc vss board_rf
 
 * tone generator into the bare pad
 vtone etone 0 dc 0 ac 1
 rtone etone tone 50
-xtone tone 0 board_tone
+xtone tone vss board_tone
+xgnd vss board_vss
 
 * injector held on through a kit buffer
 vinj injsrc 0 {vdd}
 rinj injsrc injin 1k
-xinjbuf injin 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+xinjbuf injin vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
 * rf path with the detector off
-xcore rfin lsrc rfout vbg vcas vdd 0 lna_core
-xbias vbg vcas vbd vdd 0 lna_bias
-xld vdd rfout ind_ld
-xinj tone rfin inj_en vdd 0 tone_inj
-xdet rfout detbuf atb 0 vbd vdd 0 pdet
-xdecap vdd 0 decap
-xload rfout atb 0 0 0 board_load
+xcore rfin lsrc rfout vbg vcas vdd vss lna_core
+xbias vbg vcas vbd vdd vss lna_bias
+xld vdd rfout vss ind_ld
+xinj tone rfin inj_en vdd vss tone_inj
+xdet rfout detbuf atb vss vbd vdd vss pdet
+xdecap vdd vss decap
+xload rfout atb 0 0 vss board_load
 
 .control
 set num_threads=1

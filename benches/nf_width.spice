@@ -38,7 +38,7 @@ cbg vbg vss 100n
 xcore rfin lsrc rfout vbg vcas vdd vss core_sweep
 xbias vbg vcas vss bias_sweep
 vcas vcas 0 {vcas_dc}
-xld vdd rfout ind_ld
+xld vdd rfout vss ind_ld
 cinj rfin vss 70f
 cdet rfout vss 40f
 cdecap vdd vss 20p
@@ -46,7 +46,7 @@ xrf port rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
 xload rfout atb pass fail vss board_load
 vsupply supply 0 {vdd}
-vvss vss 0 0
+xgnd vss board_vss
 
 * 50 ohm source, noiseless 50 ohm load behind a dc block
 vsource src 0 dc 0 ac 1

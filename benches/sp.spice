@@ -3,11 +3,12 @@ SUNTAP s-parameters in normal operation, 50 ohm ports with the mixer load presen
 .include ../ip/suntap.spice
 .include board.spice
 
-xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
-xrf port1 rfin lsrc 0 board_rf
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
+xrf port1 rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
-xload rfout atb pass fail 0 board_load
-xtonepad tone 0 board_tone
+xload rfout atb pass fail vss board_load
+xtonepad tone vss board_tone
+xgnd vss board_vss
 
 vsupply supply 0 {vdd}
 

@@ -10,11 +10,12 @@ SUNTAP bias start-up after a supply ramp from 0 V
 .csparam t_ramp={tramp}
 .csparam t_stop={tramp + t_settle}
 
-xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
-xrf rfport rfin lsrc 0 board_rf
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
+xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
-xload rfout atb pass fail 0 board_load
-xtonepad tone 0 board_tone
+xload rfout atb pass fail vss board_load
+xtonepad tone vss board_tone
+xgnd vss board_vss
 
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rrf rfport 0 50

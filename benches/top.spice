@@ -7,11 +7,12 @@ SUNTAP whole circuit in normal operation, -40 dBm at the RF port
 .param rf_dbm=-40
 .param a_rf={2*sqrt(100*1e-3*10**(rf_dbm/10))}
 
-xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
-xrf rfport rfin lsrc 0 board_rf
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
+xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
-xload rfout atb pass fail 0 board_load
-xtonepad tone 0 board_tone
+xload rfout atb pass fail vss board_load
+xtonepad tone vss board_tone
+xgnd vss board_vss
 
 vsupply supply 0 {vdd}
 

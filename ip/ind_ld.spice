@@ -1,4 +1,4 @@
-.subckt ind_ld a b
+.subckt ind_ld a b vss
 
 * resonates rfout at 1.5 GHz with the mixer, m2's drain, the detector tap and the load resistor
 lld a mid 10.5n
@@ -6,7 +6,7 @@ lld a mid 10.5n
 * series loss for q 8 at 1.5 GHz
 rld mid b 12.37
 
-* the cell has no substrate port, so its 50 fF goes to node 0, which is vss and substrate in every bench
-csuba a 0 25f
-csubb b 0 25f
+* 50 fF to the substrate, split between the ends
+csuba a vss 25f
+csubb b vss 25f
 .ends

@@ -13,7 +13,7 @@
 .subckt suntap rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss
 xcore rfin lsrc rfout vbg vcas vdd vss lna_core
 xbias vbg vcas vbd vdd vss lna_bias
-xld vdd rfout ind_ld
+xld vdd rfout vss ind_ld
 xinj tone rfin inj_en vdd vss tone_inj
 xdet rfout detbuf atb det_en vbd vdd vss pdet
 xbline detbuf hold vref sample vdd vss bline

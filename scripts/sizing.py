@@ -198,7 +198,7 @@ def operating_point(folder, corner):
 .include {ROOT / 'ip' / 'ind_ld.spice'}
 xcore rfin lsrc rfout vbg vcas vdd 0 lna_core
 xbias vbg vcas vbd vdd 0 lna_bias
-xld vdd rfout ind_ld
+xld vdd rfout 0 ind_ld
 rbond lsrc 0 {2 * math.pi * F0 * 0.75e-9 / Q_BOND}
 vsupply vdd 0 {vdd}
 .control
