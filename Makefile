@@ -5,9 +5,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cosim sizing nf-width vss-sweep bias-record main unit signoff test table review-hold clean
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: cosim sizing main
+.PHONY: all layout cosim sizing nf-width vss-sweep bias-record main unit signoff test table review-hold clean
+
+all: cosim layout sizing main
 
 # sequencer as a shared library for ngspice's d_cosim (Verilator through vlnggen)
 cosim: build/cosim/seq_cosim.so
@@ -17,6 +20,14 @@ build/cosim/seq_cosim.so: rtl/seq.sv rtl/seq_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -- vlnggen --top-module seq_cosim $(CURDIR)/rtl/seq_cosim.sv $(CURDIR)/rtl/seq.sv > vlnggen.log 2>&1 || (cat vlnggen.log && false)
 	mv build/cosim/.so $@
+
+# drawn blocks, one magic script a cell, written to build/layout with their generated subcells
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || (cat $*.log && false)
+	test -f $@
 
 sizing: doc/sizing.txt
 
@@ -40,14 +51,14 @@ bias-record: cosim
 	  done; } > doc/bias.txt.tmp && mv doc/bias.txt.tmp doc/bias.txt
 
 # the main job: whole circuit in normal operation at one corner
-main: cosim
+main: cosim layout
 	$(SIGNOFF) sim signoff/suntap.toml top --corner $(CORNER) --schematic --out build/main
 
 unit: cosim
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	tclsh tests/all.tcl
 
-signoff: cosim
+signoff: cosim layout
 	@echo "open items (signoff/pending):" && cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
