@@ -38,6 +38,47 @@ save in the s-parameter and noise benches
    A ``save`` line dropped the s-parameter vectors and stopped .noise with "no data saved". These benches save
    everything, and sparams.inc and nf.inc stop with an error when their vectors are missing.
 
+Chip ground
+-----------
+
+K below 1 with VSS on its down-bonds
+   With the macro's VSS returned through 0.2 nH (Q 20) instead of tied to the board's ground, K fell to -0.11 at
+   0.89 GHz at tt and 0.5 nH (bench sp), and to -0.58 with 0.5 nH of VSS wire. The 25 pF decap and the 1.2 nH of
+   VDD and VSS wires form a series loop near 0.9 GHz with a characteristic impedance of about 7 ohm, and the
+   cascode gate and the pads ride on VSS there. The decap now has 8 ohm of poly in series (res_generic_po), which
+   takes the least K to 1.75 over the four corners at 0.2 nH.
+
+Cascode gate on VSS
+   With the cascode-gate MIM on VSS, S11 at ss_cold and 0.5 nH was -11.8 dB with a 0.2 nH VSS wire (bench sp). The
+   MIM now returns to VDD, which gives -12.0 to -12.6 dB there for the same least K within 0.05.
+
+Bias
+----
+
+Beta multiplier followed the supply
+   xmn2's drain sat one PMOS gate drive below VDD, so its drain-source voltage was 0.32 V at ss_cold against 0.83 V
+   on the diode xmn1, and at L 0.15 the current followed VDD: 7.97, 9.80 and 11.42 mA of supply current at 1.62,
+   1.8 and 1.98 V at tt, and M1's gm fell to 79 mS at ss_cold (make bias-record, before the change). A regular
+   pfet needs 1.25 V of gate drive at ss_cold, which leaves no room for cascodes under it, so the mirrors are lvt
+   pfets, and both nfets of the pair sit under cascodes whose gate is one cascode gate-source voltage above a
+   resistor drop. Their drains now stay within 21 mV of each other at every corner and supply, where the
+   drain-source voltages differed by up to 0.51 V before (operating points of the whole circuit at each corner and
+   at 1.62, 1.8 and 1.98 V).
+
+Longer pair devices
+   Moving the pair to L 0.5 um without resizing it raised M1's current to 23 mA at tt and left xmn2 in triode at
+   1.62 V (operating point of the whole circuit at tt), so the pair stays at M1's length and current density under cascodes.
+
+Self-test benches
+-----------------
+
+Dead core reported as not measured
+   With the core's RF input wired to the bias line, the calibration in the self-test bench missed -30 dBm at the
+   core, and the bench then printed no flags at all, so pass_fixed read "not measured" at tt instead of FAIL
+   (selftest at tt with tests/faults/dead_core.patch applied). The fixed-level flags are now printed whatever the
+   calibration gives, and the calibrated generator level is bounded to 10 dB either side of the fixed -10 dBm, so
+   that a dead core cannot ask for an unbounded tone.
+
 Board model
 -----------
 
@@ -60,6 +101,11 @@ detbuf too low at the slow corners
 Detector step too large
    An 18.8 kOhm load gave a 350 mV step, because the square-law device sits in moderate inversion at about twice
    its replica's current. The load is 4.9 kOhm.
+
+Attenuation near its ceiling
+   The series capacitor of 5.6 x 5.6 um gave 21.4 dB of attenuation at tt and 22.6 dB at ff_cold against the 23 dB
+   ceiling, with the extracted plate still to add (bench inj). It is 6 x 6 um, which gives 20.2 dB at tt and
+   19.1 to 21.5 dB over the corners. The off injector adds about 10 fF more at RFIN, which the retuned Lg absorbs.
 
 Attenuation measured with both generators on
    When ``alter`` failed on a missing source, ngspice printed an error and went on with both generators driving,
