@@ -3,7 +3,8 @@ Design review
 
 The plan was read for faults before any design work, by readings that had no part in writing it and worked each
 case by hand with numbers. Cases 1 to 9 come from that first review, cases 10 and 11 from a second reading of the
-plan and the specification. The table gives each failing case as it stood in the plan, the fix, and the test or run
+plan and the specification, and cases 12 to 17 from a reading of the first whole circuit, simulated with small
+changes to the board or to one device at a time. The table gives each failing case as it stood in the plan, the fix, and the test or run
 that now covers it.
 
 .. list-table::
@@ -90,3 +91,45 @@ that now covers it.
      - ATB has its own follower in pdet, so its load cannot reach detbuf. The ATB load is stated in the pin table
        (2 pF, in board.spice for every self-test run).
      - row det_settle with 2 pF on ATB; row pass_heavy_atb with 50 pF on ATB at tt
+   * - 12
+     - Every bench tied the chip's VSS to the board's ground. With VSS returning through its down-bonds, the decap
+       resonates with the VDD and VSS wires near 0.9 GHz and K fell below 1 there (-0.11 at tt with 0.2 nH).
+     - breaks k, delta and s11 in a real package
+     - board.spice returns the macro's VSS through a wire with Q 20 (lvss, 0.2 nH) in every RF and whole-circuit
+       bench, with the pads, the mixer load and the ATB load on the chip side. The decap has 8 ohm in series and
+       the cascode gate is decoupled to VDD. The pin table states the VSS inductance that the macro needs.
+     - rows k, delta and s11 with the VSS wire at every corner; ``make vss-sweep`` (doc/vss_sweep.txt) finds the
+       largest VSS inductance with K above 1 at tt, ss_cold and ff_cold
+   * - 13
+     - xmn2's drain followed VDD, so at L 0.15 the bias current followed the supply (7.97 to 11.42 mA at tt from
+       1.62 to 1.98 V) and M1's gm fell to 79 mS at ss_cold, which made S11 at ss_cold and 0.5 nH bind.
+     - costs S11 margin and power
+     - Both nfets of the beta multiplier sit under cascodes, so their drains stay at one voltage, and the mirrors
+       are lvt pfets to leave room for them at ss_cold. The M1 replica keeps M1's current density.
+     - ``make bias-record`` (doc/bias.txt): M1's gm and the supply current at 1.62, 1.8 and 1.98 V at every
+       corner; rows s11 and power; supply power at every corner from bench top
+   * - 14
+     - The self-test benches printed no flags when the calibration missed by 0.5 dB, so a dead core read as not
+       measured instead of FAIL, and an open injector let the calibration raise the tone without bound.
+     - hides a FAIL and can stall CI under a fault
+     - The fixed-level flags are printed whatever the calibration gives, and the calibrated level is bounded to
+       10 dB either side of the fixed -10 dBm.
+     - the planted fault ``tests/faults/dead_core.patch`` (the core's RF input wired to the bias line) must fail
+       pass_fixed with pass_fixed_ok printed as 0
+   * - 15
+     - At ss_cold both StrongARM outputs sag together before they resolve, so an input near the trip point can
+       hold both SR-latch inputs high at once.
+     - degrades the comparator
+     - See the comparator entry in doc/failures.rst.
+     - bench cmp_trip, an input within 0.2 mV of the trip point at ss_cold, project row cmp_nor_overlap
+   * - 16
+     - The attenuation reached 22.6 dB at ff_cold and 22.7 dB at crossings with low capacitors, against the 23 dB
+       ceiling, with the extracted plate capacitance still to add.
+     - costs margin
+     - The series capacitor is 6 x 6 um, which centres the attenuation near 20 dB at tt.
+     - row atten on the extracted injector at every corner; ``make crossings`` (doc/crossings.rst)
+   * - 17
+     - The failure notes gave a range for the comparator's systematic offset that runs at ss_cold fell outside.
+     - wrong document
+     - The datasheet states the offset mean beside its sigma, from named runs at tt and ss_cold.
+     - cmp_offset with 30 samples at tt (row cmp_offset) and at ss_cold, in the datasheet
