@@ -20,11 +20,12 @@ SUNTAP self-test, healthy core, tone level calibrated in the deck
 .param hold_force=0
 .param hold_start=0
 
-xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
-xrf rfport rfin lsrc 0 board_rf
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
+xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
-xload rfout atb pass fail 0 board_load
-xtonepad tone 0 board_tone
+xload rfout atb pass fail vss board_load
+xtonepad tone vss board_tone
+xgnd vss board_vss
 
 vsupply supply 0 {vdd}
 
@@ -81,6 +82,17 @@ let tone_amp = amp
 let tone_ref = ref_amp
 let tone_gen = fixed_emf
 .include lib/tone.inc
+
+* a dead core asks for an unbounded tone and stalls the run, so the level stays within 10 dB of the fixed one
+let cal_high = fixed_emf*sqrt(10)
+let cal_low = fixed_emf/sqrt(10)
+if tone_cal gt cal_high
+  let tone_cal = cal_high
+end
+if tone_cal lt cal_low
+  let tone_cal = cal_low
+end
+
 * the first plot's vectors are out of reach after the next run, so keep the results as variables
 set fixed_dbm = $&tone_dbm
 set fixed_cal = $&tone_cal
@@ -138,9 +150,10 @@ let vds_peak_v = vecmax(v(rfout) - v(xdut.xcore.casn))
 
 let fixed_dbm = $fixed_dbm
 let pass_fixed_ok = $pass_fixed_ok
-print fixed_dbm tone_core_dbm
+* the fixed-level flags stand whatever the calibration gave, so a dead core reads as a FAIL
+print fixed_dbm tone_core_dbm pass_fixed_ok
 if abs(tone_core_dbm + 30) le 0.5
-  print det_step_mv det_settle_ns t_flag_ns pass_ok pass_fixed_ok vds_peak_v
+  print det_step_mv det_settle_ns t_flag_ns pass_ok vds_peak_v
 else
   echo "the calibrated tone is more than 0.5 dB from -30 dBm at the core, so no row figure is printed"
 end

@@ -22,11 +22,12 @@ SUNTAP self-test with the cascode bias removed after calibration
 .param hold_force=0
 .param hold_start=0
 
-xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd 0 suntap
-xrf rfport rfin lsrc 0 board_rf
+xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
+xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
-xload rfout atb pass fail 0 board_load
-xtonepad tone 0 board_tone
+xload rfout atb pass fail vss board_load
+xtonepad tone vss board_tone
+xgnd vss board_vss
 
 vsupply supply 0 {vdd}
 
@@ -49,7 +50,7 @@ vvref vrefgen 0 {vref_level}
 rvref vrefgen vref 50
 
 * cascode gate held at VSS through 10 ohm after calibration
-rnocas xdut.vcas 0 1e12
+rnocas xdut.vcas vss 1e12
 
 * hold-node start for the power-up review case
 vholdctl holdctl 0 pwl(0 {hold_force} 5n {hold_force} 5.1n 0)
@@ -85,6 +86,17 @@ let amp_to = amp_from + 60/f0
 let tone_amp = amp
 let tone_gen = fixed_emf
 .include lib/tone.inc
+
+* a dead core asks for an unbounded tone and stalls the run, so the level stays within 10 dB of the fixed one
+let cal_high = fixed_emf*sqrt(10)
+let cal_low = fixed_emf/sqrt(10)
+if tone_cal gt cal_high
+  let tone_cal = cal_high
+end
+if tone_cal lt cal_low
+  let tone_cal = cal_low
+end
+
 * the first plot's vectors are out of reach after the next run, so keep the results as variables
 set fixed_dbm = $&tone_dbm
 set fixed_cal = $&tone_cal
@@ -152,9 +164,10 @@ let fail_fixed_ok = fail_ok
 let fail_ok = fail_first
 
 let fixed_dbm = $fixed_dbm
-print fixed_dbm tone_core_dbm
+* the fixed-level flags stand whatever the calibration gave
+print fixed_dbm tone_core_dbm fail_fixed_ok
 if abs(tone_core_dbm + 30) le 0.5
-  print det_step_mv fail_ok fail_fixed_ok
+  print det_step_mv fail_ok
 else
   echo "the calibrated tone is more than 0.5 dB from -30 dBm at the core, so no row figure is printed"
 end
