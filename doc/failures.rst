@@ -108,3 +108,23 @@ Threshold capacitor counted a 10 fF comparator
 Co-simulation library that does not load
    A d_cosim library that fails to load only gives a warning, and the logic outputs stay low. The co-simulation
    test checks that the library loaded and that the logic acted.
+
+Layout
+------
+
+MIM capacitors too close together
+   With 1 um between the m3 bottom plates of the three MIM capacitors in lna_bias, the first Magic DRC run of the
+   drawn block (``drc(full)`` in batch on build/layout/lna_bias.mag) found 12 capm.11 errors, because a
+   capacitor's capm must stay 1.34 um from any other net's m3 and lies only 0.2 um inside its own plate on the
+   left. The plates are 1.3 um apart.
+
+Small m1 and m3 islands in lna_bias
+   The same run found the top gate contact of each nfet dummy left as a 0.29 by 0.23 um piece of m1, under the
+   0.083 um² of met1.6, and the via2 and via3 stacked on the vdd rail sharing 0.14 um² of m3, under the 0.24 um²
+   of met3.6. The dummy contacts are 0.32 um tall and the stack sits on a 0.5 um square of m3.
+
+lna_bias drawn over its own earlier cell
+   The second ``make layout`` of lna_bias loaded the cell saved by the first one and placed every device again
+   beside the old copies, and the next Magic DRC run reported layers that overlap between subcells and m4
+   spacing errors at the MIM capacitors. layout/lna_bias.tcl deletes the earlier cell before it loads the new
+   one.
