@@ -16,6 +16,4 @@ xshunt mid enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 
 * bottom plate (c1) on mid, so its substrate parasitic stays off rfin
 xcs core mid sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
-* route to the core input
-cwcore core vss 3f
 .ends
