@@ -108,3 +108,12 @@ Threshold capacitor counted a 10 fF comparator
 Co-simulation library that does not load
    A d_cosim library that fails to load only gives a warning, and the logic outputs stay low. The co-simulation
    test checks that the library loaded and that the logic acted.
+
+Layout
+------
+
+Pfet well over the shunt's p-well in tone_inj
+   The first Magic DRC run of the drawn injector (``drc(full)`` in batch on build/layout/tone_inj.mag) found one
+   "Can't overlap those layers" error at x 4.34 um, y 7.48 to 7.84 um, where the n-well drawn over the pfet row
+   reached 20 nm into the p-well that the generator draws around the two-finger shunt. The shunt is placed
+   0.1 um further right, and the run is clean.
