@@ -12,7 +12,8 @@ xtgp tone enb mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 * shunt when off, about 60 ohm, so its loss at rfin adds well under 0.01 to the noise factor
 xshunt mid enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* series cap, 77 fF for 20 dB of attenuation at tt, so the cap corners and the drawn plate stay inside 17 to 23 dB
+* series cap, 76 fF at tt and 3.7 fF more between the drawn plates, for 20 dB of attenuation at tt,
+* so the cap corners stay inside 17 to 23 dB
 * bottom plate (c1) on mid, so its substrate parasitic stays off rfin
 xcs core mid sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
