@@ -174,3 +174,9 @@ lna_bias drawn over its own earlier cell
    beside the old copies, and the next Magic DRC run reported layers that overlap between subcells and m4
    spacing errors at the MIM capacitors. layout/lna_bias.tcl deletes the earlier cell before it loads the new
    one.
+
+Pfet well over the shunt's p-well in tone_inj
+   The first Magic DRC run of the drawn injector (``drc(full)`` in batch on build/layout/tone_inj.mag) found one
+   "Can't overlap those layers" error at x 4.34 um, y 7.48 to 7.84 um, where the n-well drawn over the pfet row
+   reached 20 nm into the p-well that the generator draws around the two-finger shunt. The shunt is placed
+   0.1 um further right, and the run is clean.
