@@ -50,10 +50,12 @@ xpre_x2 x2 clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 xpre_sn sn clkd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverters
-* o1 and o2 must see the same load whatever the sr state, or the latch shows hysteresis
-xset_p set o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o1 and o2 must see the same load whatever the sr state, or the latch shows hysteresis.
+* each pull-up is fed from the opposite output, so set or rst rises only after o1 and o2 have split
+* by a pmos threshold, and a common-mode sag of both outputs cannot raise the two nor inputs together.
+xset_p set o1 o2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_n set o1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrst_p rst o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst_p rst o2 o1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst_n rst o2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * nor sr latch, holds while clk is low
