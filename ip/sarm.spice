@@ -36,10 +36,12 @@ xsink1 x1 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xsink2 x2 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch, nmos 2 um2 for 2.8 mV sigma divided by the first-phase gain
+* the pmos devices are low-vt, because a regular pmos at ss_cold turns on only after both outputs have
+* sagged to about 0.6 V, where the latch regenerates with a time constant over 1 ns.
 xlatn1 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatn2 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatp1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatp1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge, minimum size
 * sn is precharged too, so that the hold node returns to its level after every decision
