@@ -17,13 +17,15 @@ xrsw inn inf vss sky130_fd_pr__res_high_po W=0.35 L=20
 * 0.91 pF, equal to the hold node in bline
 xcinf inf vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
-* nmos input pair, 8 um2 each for 1.3 mV vth sigma a device
-xinn1 x1 inp sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xinn2 x2 inf sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* nmos input pair, 16 um2 each for 1.4 mV vth sigma a device
+* low-vt, because the inputs sit at vdd - 0.96 V, which leaves a regular pair below threshold at ss_cold
+* and the sinks and latch then set the offset.
+xinn1 x1 inp sn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=5.80 pd=34.32 ps=42.90
+xinn2 x2 inf sn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=5.80 pd=34.32 ps=42.90
 * tail, about 0.26 mA, large against the sinks so they cost little gain at high common mode
 xtailn sn clkd vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos input pair, same area, carries the decision below about 0.6 V common mode
+* pmos input pair, 8 um2 each, carries the decision at the bottom of the input range
 xinp1 x1 inp tp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xinp2 x2 inf tp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * always on, about 60 uA, and it draws nothing in precharge because x1 and x2 sit at vdd
@@ -31,9 +33,9 @@ xtailp tp vss vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 
 * common-mode sinks
 * each takes more than twice half the pmos tail at every corner, so x1 and x2 fall with the nmos pair off.
-* 6 um2 keeps their mismatch under 0.5 mV at the input.
-xsink1 x1 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2 x2 clkd vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 um2 keeps their mismatch under 0.3 mV at the input.
+xsink1 x1 clkd vss vss sky130_fd_pr__nfet_01v8 L=6 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink2 x2 clkd vss vss sky130_fd_pr__nfet_01v8 L=6 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch, nmos 2 um2 for 2.8 mV sigma divided by the first-phase gain
 * the pmos devices are low-vt, because a regular pmos at ss_cold turns on only after both outputs have
