@@ -72,7 +72,8 @@ Comparator
 Kickback against unequal source impedances
    The floating hold node on one input and the low-impedance detbuf on the other took unequal kickback, a
    systematic offset of -15 to -19 mV. inn is sampled onto a 0.91 pF node of its own that floats during a
-   decision, so kickback lands on both inputs as common mode. The remaining systematic offset is -0.9 to +0.8 mV.
+   decision, so kickback lands on both inputs as common mode. The systematic offset that remains is given under
+   "Offset figures" below.
 
 SR latch hysteresis
    With the SR gates hung directly on the latch outputs, their load depended on the latch state and gave more than
@@ -91,19 +92,108 @@ First-phase gain
    Strong sinks collapsed the first-phase gain. They are sized against a stronger NMOS tail.
 
 Slow decisions
-   A minimum-size inverter driving the 150 fF clock line stretched decisions to 9 ns. It was upsized, and a
-   decision now takes 0.6 to 2.7 ns at 3 mV overdrive.
+   A minimum-size inverter driving the 150 fF clock line stretched decisions to 9 ns. It was upsized. The
+   decision times that hold now are given under "Slow regeneration at ss_cold".
 
 Switch dead zone
    The inn switch cannot pass 0.8 to 1.05 V at 1.62 V. A 20 kOhm poly resistor across it covers that band.
 
 Offset bench clocking
    A 5 ns low phase left the sampled node unsettled and gave a 5.6 mV artefact. The bench clocks with a 16 ns low
-   phase.
+   phase. Since the input pair was enlarged, that phase still leaves part of the kickback on inf, which adds about
+   2 mV at tt and 3 mV at ss_cold to the offset that cmp_offset reads. The sequencer clocks the comparator 100 ns
+   apart, as cmp_trip does, and there the systematic offset is under 0.2 mV.
 
 Threshold capacitor counted a 10 fF comparator
    bline's threshold capacitor counted 10 fF for the comparator's input, which is 50 to 63 fF in precharge, so the
    threshold came out about 5 % low. The threshold capacitor counts 60 fF.
+
+SR latch forbidden state at ss_cold
+   At ss_cold both latch outputs sagged together to about 0.6 V before they resolved, and the set and rst inverters
+   both rose. With the input at the trip point the two NOR inputs of the SR latch were above VDD/2 together for
+   26.1 ns over four decisions, 6.6 ns at the longest (cmp_trip at ss_cold, trip +0.16 mV), and comp went to
+   whichever NOR gate won. The same bench gave 2.8 ns at tt, 8.3 ns at ss_hot and 1.2 ns at ff_cold. The PMOS of
+   each inverter now takes its source from the opposite latch output instead of VDD, so set or rst can rise only
+   once o1 and o2 have split by a PMOS threshold, and a common-mode sag raises neither. Both outputs still carry
+   equal loads. cmp_trip now prints 0 ns at all four corners (trip -0.16 mV at ss_cold), and row cmp_nor_overlap
+   holds it there.
+
+Slow regeneration at ss_cold
+   At ss_cold the regular latch PMOS has a threshold of 1.05 V against 0.71 V for the latch NMOS, so the sagged
+   latch regenerated below threshold with 0.3 uA and a time constant of about 1.4 ns. A decision at 3 mV overdrive
+   took 5.1 ns with comp rising and 3.1 ns falling, and at the trip point the outputs stayed unresolved for the
+   whole 10 ns clock phase once the inverters no longer followed the sag. The latch PMOS is a low-threshold device
+   (0.55 V at ss_cold), and the latch now carries 16 uA at its metastable point. The table gives the decision time
+   at 3 mV overdrive (cmp_trip, the later of comp rising and falling).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before
+        - Now
+      * - tt
+        - 1.19 ns
+        - 1.77 ns
+      * - ss_hot
+        - 2.20 ns
+        - 3.01 ns
+      * - ss_cold
+        - 5.12 ns
+        - 2.61 ns
+      * - ff_cold
+        - 0.75 ns
+        - 1.14 ns
+
+Offset at ss_cold
+   The inputs sit at VDD - 0.96 V, which is 0.66 V at ss_cold. There the regular NMOS pair (threshold 0.71 V)
+   and the PMOS pair (about 1.0 V) were both below threshold, the sinks and the latch NMOS carried the first
+   phase, and a threshold shift in a sink or a latch NMOS reached the input 3.7 or 3.0 times as large. In
+   cmp_offset at ss_cold, 16 of 30 mismatch samples tripped beyond the ends of the ramp at 16 mV either side and
+   gave no figure, and the others spread from -15.6 to +9.6 mV. The NMOS pair is now a low-threshold device (0.60 V at ss_cold) of twice the area, and
+   the sinks have four times the area at the same W/L. At ss_cold a threshold shift in the NMOS pair now reaches
+   the input 0.9 times, and one in a sink or the latch NMOS 0.3 times. In precharge the input capacitance is now
+   65 to 76 fF over tt, ss_cold and ff_cold, against 50 to 62 fF before. bline's threshold capacitor still counts
+   60 fF, which puts the threshold about 1.5 % low.
+
+Offset figures
+   The table gives the offset of the present comparator from the runs named in it, with no mismatch and over 30
+   mismatch samples. Before the input pair was changed, cmp_offset gave a mean of 0.11 mV and a sigma of 1.86 mV at
+   tt, and a systematic offset of 0.00 mV at tt and 1.60 mV at ss_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - No mismatch
+        - Mean of 30 samples
+        - Sigma of 30 samples
+      * - cmp_offset
+        - tt
+        - 2.00 mV
+        - 1.47 mV
+        - 1.52 mV
+      * - cmp_offset
+        - ss_cold
+        - 3.20 mV
+        - 3.55 mV
+        - 2.08 mV
+      * - cmp_trip
+        - tt
+        - -0.09 mV
+        - not run
+        - not run
+      * - cmp_trip
+        - ss_cold
+        - -0.16 mV
+        - not run
+        - not run
+      * - cmp_trip
+        - ff_cold
+        - +0.09 mV
+        - not run
+        - not run
 
 Co-simulation library that does not load
    A d_cosim library that fails to load only gives a warning, and the logic outputs stay low. The co-simulation
