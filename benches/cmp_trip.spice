@@ -8,7 +8,8 @@ SUNTAP comparator held at its trip point, time that both SR-latch inputs are hig
 .param difference=0
 .param overdrive=0
 
-* clocked as the sequencer clocks the pre-check and post-check, 10 ns high and 100 ns apart
+* clocked as the sequencer clocks the pre-check and post-check, 10 ns high and 100 ns apart.
+* the run lengths in the control section count decisions at this period.
 .param period=100n
 .param high=10n
 .param start=5n
