@@ -18,7 +18,7 @@ proc overlap_refused {name} {
     list [expr {[llength [dict get $result errors]] > 0}] $printed
 }
 
-test overlap-1.1 {a from 10 to 15 ns and b from 12 to 20 ns overlap for 3 ns} -body {
+test overlap-1.1 {a from 9.8 to 15.2 ns and b from 12.2 to 20.2 ns overlap for 3 ns} -body {
     overlap_of known
 } -result {3.00 3.00}
 

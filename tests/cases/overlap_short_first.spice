@@ -1,16 +1,17 @@
-Overlap measurement: a 1 ns stretch (14 to 15 ns) before a 3 ns one (40 to 43 ns), so 4 ns in all and 3 ns at most
+Overlap measurement: a 1 ns stretch (14.2 to 15.2 ns) before a 3 ns one (39.8 to 42.8 ns), so 4 ns in all and 3 ns at most
 
+* the half level is 30 % of the swing, so each 1 ns edge crosses it 0.3 ns into a rise and 0.7 ns into a fall
 va a 0 pwl(0 0 9.5n 0 10.5n 1.8 14.5n 1.8 15.5n 0 39.5n 0 40.5n 1.8 49.5n 1.8 50.5n 0)
 ra a 0 1k
-vb b 0 pwl(0 0 13.5n 0 14.5n 1.8 19.5n 1.8 20.5n 0 36.5n 0 37.5n 1.8 42.5n 1.8 43.5n 0)
+vb b 0 pwl(0 0 13.9n 0 14.9n 1.8 19.5n 1.8 20.5n 0 36.5n 0 37.5n 1.8 42.1n 1.8 43.1n 0)
 rb b 0 1k
 
 .control
 set num_threads=1
-tran 0.1n 60n
+tran 0.5n 60n
 let overlap_a = v(a)
 let overlap_b = v(b)
-let overlap_half = 0.9
+let overlap_half = 0.54
 .include ../../benches/lib/overlap.inc
 .endc
 
