@@ -13,16 +13,13 @@ xm1 casn gate lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70
 * cascode twice m1, so the miller term on cgd1 stays small
 xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=240 ad=139.2 as=140.36 pd=1029.6 ps=1038.18
 
-* cascode gate decoupling, 3.2 pF
+* cascode gate decoupling, 3.2 pF in four 20 um plates, since the kit's generator stops at 30 um
 * returned to vdd, not vss: with vss on its down-bonds this gives 0.8 to 1.1 dB more s11 margin at 0.5 nH
-xcvcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcvcas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvcas2 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvcas3 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvcas4 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 136 ohm load, which with ld and the tank sets the output impedance near 75 ohm
 xrload vdd rfout sky130_fd_pr__res_generic_po w=10 l=28
-
-* estimated wire capacitance
-cwgate gate vss 15f
-cwlsrc lsrc vss 10f
-cwcasn casn vss 10f
-cwout rfout vss 20f
 .ends
