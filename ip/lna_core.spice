@@ -3,15 +3,12 @@
 * gate bias, 20 kohm keeps its noise small and its product with the 22 pF board dc block under 0.8 us
 xrbias vbg rfin vss sky130_fd_pr__res_high_po w=0.69 l=41
 
-* m1 gate resistance, which the kit model leaves out: 120 fingers of 4 um contacted at both ends,
-* 48.2 ohm/sq * (4/0.15) sq / 12 / 120 = 0.89 ohm
-xrgate rfin gate sky130_fd_pr__res_generic_po w=30.06 l=0.555
-
 * input device, w_opt at q_l 5.3, where the width sweep finds the least noise figure
-xm1 casn gate lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
+xm1 casn rfin lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
 
 * cascode twice m1, so the miller term on cgd1 stays small
-xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=240 ad=139.2 as=140.36 pd=1029.6 ps=1038.18
+* 16 um fingers: each finger is a device of its own once extracted, and 240 of them made the self-test too slow
+xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98
 
 * cascode gate decoupling, 3.2 pF in four 20 um plates, since the kit's generator stops at 30 um
 * returned to vdd, not vss: with vss on its down-bonds this gives 0.8 to 1.1 dB more s11 margin at 0.5 nH

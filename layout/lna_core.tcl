@@ -5,12 +5,8 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc place {cell name x y {orient 0}} {
-    if {$orient == 0} {
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    }
+proc place {cell name x y} {
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     identify $name
 }
 
@@ -22,83 +18,14 @@ proc pin {name index layer x0 y0 x1 y1} {
     }
 }
 
-# finger array of nf fingers, 4 um wide and 0.48 um apart, centred on (xc, yc)
-# its gate is contacted along poly bars at both finger ends and wired in an m1 loop around the guard ring
-# even stripes (sources) leave downwards to ybottom and odd stripes (drains) upwards to ytop, in m2
-proc finger_array {name nf xc yc ybottom ytop} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-        w 4 l 0.15 nf $nf viagl 100 viagr 100]
-    place $cell $name $xc $yc
-
-    set ring [expr {$nf / 2 * 0.48 + 0.655}]
-    set bar [expr {($nf / 2 - 0.5) * 0.48 + 0.165}]
-
-    # gate bars, both ends
-    foreach side {1 -1} {
-        set y0 [expr {$yc + $side * 2.11}]
-        set y1 [expr {$yc + $side * 2.44}]
-        rect poly [expr {$xc - $bar}] $y0 [expr {$xc + $bar}] $y1
-        set y0 [expr {$yc + $side * 2.19}]
-        set y1 [expr {$yc + $side * 2.36}]
-        rect locali [expr {$xc - $bar - 0.03}] $y0 [expr {$xc + $bar + 0.03}] $y1
-        rect metal1 [expr {$xc - $ring + 0.42}] [expr {$yc + $side * 2.16}] \
-            [expr {$xc + $ring - 0.42}] [expr {$yc + $side * 2.96}]
-        rect metal1 [expr {$xc - $ring - 1.195}] [expr {$yc + $side * 2.96}] \
-            [expr {$xc + $ring + 1.195}] [expr {$yc + $side * 4.46}]
-    }
-
-    # the generator contacts even fingers below and odd ones above, so add the other ends
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$xc + ($j - $nf / 2 + 0.5) * 0.48}]
-        set side [expr {$j % 2 == 0 ? 1 : -1}]
-        set y0 [expr {$yc + $side * 2.19}]
-        set y1 [expr {$yc + $side * 2.36}]
-        rect polycont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-        rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    }
-
-    # gate loop sides, outside the guard ring
-    foreach side {1 -1} {
-        set x0 [expr {$xc + $side * ($ring + 0.195)}]
-        set x1 [expr {$xc + $side * ($ring + 1.195)}]
-        rect metal1 $x0 [expr {$yc - 4.46}] $x1 [expr {$yc + 4.46}]
-    }
-
-    # guard ring sides up to m2
-    foreach side {1 -1} {
-        set x0 [expr {$xc + $side * ($ring - 0.26)}]
-        set x1 [expr {$xc + $side * ($ring + 0.03)}]
-        rect metal1 $x0 [expr {$yc - 2.76}] $x1 [expr {$yc + 2.76}]
-        set x0 [expr {$xc + $side * ($ring - 0.245)}]
-        set x1 [expr {$xc + $side * ($ring + 0.015)}]
-        rect via1 $x0 [expr {$yc - 1.35}] $x1 [expr {$yc + 1.35}]
-    }
-
-    # source and drain stripes
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$xc + ($i - $nf / 2) * 0.48}]
-        rect metal1 [expr {$x - 0.13}] [expr {$yc - 1.92}] [expr {$x + 0.13}] [expr {$yc + 1.92}]
-        rect via1 [expr {$x - 0.13}] [expr {$yc - 1.88}] [expr {$x + 0.13}] [expr {$yc + 1.88}]
-        rect metal2 [expr {$x - 0.15}] [expr {$yc - 1.92}] [expr {$x + 0.15}] [expr {$yc + 1.92}]
-        if {$i % 2 == 0} {
-            rect metal2 [expr {$x - 0.15}] [expr {$yc - 2.1}] [expr {$x + 0.15}] [expr {$yc - 1.92}]
-            rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc - 2.1}]
-        } else {
-            rect metal2 [expr {$x - 0.15}] [expr {$yc + 1.92}] [expr {$x + 0.15}] [expr {$yc + 2.1}]
-            rect metal2 [expr {$x - 0.33}] [expr {$yc + 2.1}] [expr {$x + 0.33}] $ytop
-        }
-    }
-    return $ring
-}
-
 # wide strap in m2 and m3
-proc bus {x0 y0 x1 y1} {
+proc strap {x0 y0 x1 y1} {
     rect metal2 $x0 $y0 $x1 $y1
     rect metal3 $x0 $y0 $x1 $y1
     rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# via stack from m1 to m4 on a square pad
+# via stack from m1 to m4
 proc stack {x0 y0 x1 y1} {
     foreach layer {metal1 metal2 metal3 metal4} {
         rect $layer $x0 $y0 $x1 $y1
@@ -108,88 +35,179 @@ proc stack {x0 y0 x1 y1} {
     }
 }
 
+# Finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc), in the generator's guard ring.
+# Poly bars join all finger ends and carry a contact at every finger end, so each gate is contacted at both
+# ends. The m1 gate bars inside the ring cross it at a few gaps in the ring's own m1, into a wide band on the
+# source side and a narrow bar on the drain side, which the sides of an m1 loop join.
+# Even stripes (sources) leave downwards to ybottom and odd stripes (drains) upwards to ytop, in m2, each
+# taken up to m2 on its own half of the finger, so that drain and source m2 never run side by side.
+# Returns the half width of the guard ring.
+proc finger_array {name nf w xc yc ybottom ytop crossings} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $w l 0.15 nf $nf viagl 100 viagr 100]
+    place $cell $name $xc $yc
+
+    set h [expr {$w / 2.0}]
+    set half [expr {$nf / 2 * 0.48}]
+    set ring [expr {$half + 0.655}]
+    set bar [expr {$half - 0.24 + 0.165}]
+    set loop [expr {$ring + 1.195}]
+    set gaps {}
+    for {set k 0} {$k < $crossings} {incr k} {
+        lappend gaps [expr {$xc - $half + ($k + 0.5) * 2 * $half / $crossings}]
+    }
+
+    # poly bars and their contacts; the generator contacts even fingers below and odd ones above
+    foreach side {1 -1} {
+        rect poly [expr {$xc - $bar}] [expr {$yc + $side * ($h + 0.11)}] \
+            [expr {$xc + $bar}] [expr {$yc + $side * ($h + 0.44)}]
+        rect locali [expr {$xc - $bar - 0.03}] [expr {$yc + $side * ($h + 0.19)}] \
+            [expr {$xc + $bar + 0.03}] [expr {$yc + $side * ($h + 0.36)}]
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$xc - $half + ($j + 0.5) * 0.48}]
+        set side [expr {$j % 2 == 0 ? 1 : -1}]
+        set y0 [expr {$yc + $side * ($h + 0.19)}]
+        set y1 [expr {$yc + $side * ($h + 0.36)}]
+        rect polycont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    }
+
+    # guard ring strapped in m1 all round, with gaps where the gate crosses it
+    foreach side {1 -1} {
+        set x0 [expr {$xc - $ring - 0.03}]
+        foreach gap [concat $gaps [expr {$xc + $ring + 0.43}]] {
+            set x1 [expr {$gap - 0.4}]
+            rect metal1 $x0 [expr {$yc + $side * ($h + 0.67)}] $x1 [expr {$yc + $side * ($h + 0.9)}]
+            rect viali [expr {max($x0 + 0.06, $xc - $ring + 0.5)}] [expr {$yc + $side * ($h + 0.7)}] \
+                [expr {min($x1 - 0.06, $xc + $ring - 0.5)}] [expr {$yc + $side * ($h + 0.87)}]
+            set x0 [expr {$gap + 0.4}]
+        }
+    }
+    foreach side {1 -1} {
+        set x0 [expr {$xc + $side * ($ring - 0.26)}]
+        set x1 [expr {$xc + $side * ($ring + 0.03)}]
+        rect metal1 $x0 [expr {$yc - $h - 0.76}] $x1 [expr {$yc + $h + 0.76}]
+        set x0 [expr {$xc + $side * ($ring - 0.245)}]
+        set x1 [expr {$xc + $side * ($ring + 0.015)}]
+        rect via1 $x0 [expr {$yc - 1.35}] $x1 [expr {$yc + 1.35}]
+    }
+
+    # gate: bars inside the ring, links through its gaps, band and bar outside, loop sides
+    foreach side {1 -1} {
+        rect metal1 [expr {$xc - $ring + 0.42}] [expr {$yc + $side * ($h + 0.16)}] \
+            [expr {$xc + $ring - 0.42}] [expr {$yc + $side * ($h + 0.48)}]
+        foreach gap $gaps {
+            rect metal1 [expr {$gap - 0.25}] [expr {$yc + $side * ($h + 0.16)}] \
+                [expr {$gap + 0.25}] [expr {$yc + $side * ($h + 1.06)}]
+        }
+    }
+    rect metal1 [expr {$xc - $loop}] [expr {$yc - $h - 2.56}] [expr {$xc + $loop}] [expr {$yc - $h - 1.06}]
+    rect metal1 [expr {$xc - $loop}] [expr {$yc + $h + 1.06}] [expr {$xc + $loop}] [expr {$yc + $h + 1.4}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$xc + $side * ($ring + 0.195)}] [expr {$yc - $h - 2.56}] \
+            [expr {$xc + $side * $loop}] [expr {$yc + $h + 1.4}]
+    }
+
+    # source and drain stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xc - $half + $i * 0.48}]
+        set side [expr {$i % 2 == 0 ? -1 : 1}]
+        rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $side * ($h - 0.08)}]
+        rect via1 [expr {$x - 0.13}] [expr {$yc + $side * 0.04}] [expr {$x + 0.13}] [expr {$yc + $side * ($h - 0.12)}]
+        if {$side < 0} {
+            rect metal2 [expr {$x - 0.15}] [expr {$yc - $h - 0.1}] [expr {$x + 0.15}] $yc
+            rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc - $h - 0.1}]
+        } else {
+            rect metal2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$yc + $h + 1.5}]
+            rect metal2 [expr {$x - 0.33}] [expr {$yc + $h + 1.5}] [expr {$x + 0.33}] $ytop
+        }
+    }
+    return $ring
+}
+
 if {[catch {
     # start from an empty cell, not from the last run's
     file delete -force lna_core.mag
     load lna_core
     box 0 0 0 0
 
-    # m1 below, m2 above, casn between them
-    set y1 0.0
-    set y2 13.46
-    finger_array xm1 120 0 $y1 -9.3 4.8
-    set ring2 [finger_array xm2 240 0 $y2 8.8 18.3]
+    # m1 (120 fingers of 4 um) below, m2 (60 fingers of 16 um) above, casn between them
+    # each strap is 4 um of m2 and m3
+    set h1 2.0
+    set h2 8.0
+    set lsrc0 [expr {-$h1 - 6.86}]
+    set casn0 [expr {$h1 + 1.7}]
+    set y2 [expr {$casn0 + 4.2 + $h2 + 2.56}]
+    set out0 [expr {$y2 + $h2 + 1.7}]
+    set ring1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 8]
+    set ring2 [finger_array xm2 60 16 0 $y2 [expr {$casn0 + 4.0}] $out0 4]
 
-    bus -29.15 -13.3 29.15 -9.3
-    bus -57.95 4.8 57.95 8.8
-    bus -57.95 18.3 57.95 22.3
+    strap -29.15 $lsrc0 29.15 [expr {$lsrc0 + 4.0}]
+    strap -29.15 $casn0 29.15 [expr {$casn0 + 4.0}]
+    strap -14.75 $out0 27.0 [expr {$out0 + 4.0}]
 
-    # m1 gate resistance, fed along its whole width from the lower gate bar
-    # res_to_endcont puts the contacts next to the body, so no unsilicided poly
-    # lies in series with an 0.89 ohm resistor
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
-        w 30.06 l 0.555 guard 0 res_to_endcont 0.2]
-    set yg -5.2
-    place $cell xrgate 0 $yg
-    rect metal1 -15.01 [expr {$yg + 0.335}] 15.01 -4.46
-
-    # rfin strip under the source stripes, from the gate resistor to the bias resistor
-    rect metal1 -66.5 -8.8 15.01 [expr {$yg - 0.335}]
-
-    # gate bias resistor, its lower contact on the rfin strip
+    # gate bias resistor from vbg to the m1 gate band, outside the left vss rail
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
         w 0.69 l 41 guard 0]
-    place $cell xrbias -65 14.3
+    set yr [expr {-$h1 - 1.81 + 21.5}]
+    place $cell xrbias -35.5 $yr
+    rect metal1 -35.795 [expr {-$h1 - 2.56}] [expr {-$ring1 - 0.195}] [expr {-$h1 - 1.06}]
 
     # load resistor from the rfout strap up to vdd
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
         w 10 l 28 guard 0 res_to_endcont 0.2]
-    set yl 34.485
-    place $cell xrload -52 $yl
-    set yb [expr {$yl - 14.185}]
-    rect metal1 -56.98 [expr {$yb - 0.3}] -47.02 [expr {$yb + 0.3}]
-    rect via1 -56.9 [expr {$yb - 0.25}] -47.1 [expr {$yb + 0.25}]
-    set yt [expr {$yl + 14.185}]
-    rect metal1 -56.98 [expr {$yt - 0.3}] -47.02 [expr {$yt + 0.3}]
-    rect via1 -56.9 [expr {$yt - 0.25}] -47.1 [expr {$yt + 0.25}]
-    rect metal2 -56.98 [expr {$yt - 0.3}] -47.02 [expr {$yt + 1.3}]
-    rect via2 -56.9 [expr {$yt + 0.2}] -47.1 [expr {$yt + 1.2}]
+    set yb [expr {$out0 + 2.0}]
+    set yt [expr {$yb + 28.37}]
+    place $cell xrload 22.0 [expr {$yb + 14.185}]
+    foreach y [list $yb $yt] {
+        rect metal1 17.02 [expr {$y - 0.3}] 26.98 [expr {$y + 0.3}]
+        rect via1 17.1 [expr {$y - 0.25}] 26.9 [expr {$y + 0.25}]
+    }
+    rect metal2 17.02 [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
+    rect via2 17.1 [expr {$yt + 0.2}] 26.9 [expr {$yt + 1.2}]
 
-    # cascode gate decoupling, four 20 um plates in one column, turned to lie along the rfout strap
+    # cascode gate decoupling, 2 x 2 plates of 20 um
+    # the bottom plates are joined in m3 and keep 1.2 um from the rfout strap's m3,
+    # and the top plates' m4 columns are joined by a bar 0.3 um beyond the bottom plates' m4
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w 20 l 20 nx 1 ny 4]
-    set xm 14.85
-    set ym 34.8
-    place $cell xcvcas $xm $ym 90
-
-    # vdd strap in m3 along the bottom plates
-    rect metal3 -56.98 [expr {$ym + 10.93}] [expr {$xm + 42.6}] [expr {$yt + 1.3}]
-
-    # vcas from the m2 gate loop up to the top plates
+        w 20 l 20 nx 2 ny 2]
+    set xm -8.5
+    set ym [expr {$out0 + 4.0 + 1.57 + 21.6}]
+    place $cell xcvcas $xm $ym
+    rect metal3 [expr {$xm - 0.6}] [expr {$ym - 21.0}] [expr {$xm + 0.6}] [expr {$ym + 21.0}]
+    rect metal3 [expr {$xm - 22.46}] [expr {$ym - 0.6}] [expr {$xm + 22.46}] [expr {$ym + 0.6}]
+    foreach column {-12.26 10.8} {
+        rect metal4 [expr {$xm + $column - 0.26}] [expr {$ym + 21.6}] [expr {$xm + $column + 0.26}] [expr {$ym + 22.5}]
+    }
     set xv [expr {$ring2 + 0.195}]
-    # the stack keeps 1.34 um of unrelated m3 away from the plates
-    rect metal1 $xv [expr {$y2 + 4.46}] [expr {$xv + 1.0}] [expr {$ym + 1.3}]
-    stack [expr {$xv + 0.55}] [expr {$ym + 0.3}] [expr {$xv + 1.55}] [expr {$ym + 1.3}]
-    rect metal4 [expr {$xm + 43.0}] [expr {$ym + 0.47}] [expr {$xv + 0.6}] [expr {$ym + 0.99}]
+    rect metal4 [expr {$xm - 12.52}] [expr {$ym + 21.9}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+
+    # vdd from the bottom plates over to the load resistor
+    rect metal3 [expr {$xm + 22.0}] [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
+
+    # vcas from the m2 gate loop up to the top plates' bar
+    rect metal1 $xv [expr {$y2 + $h2 + 1.4}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+    stack $xv [expr {$ym + 21.5}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vss rails on both sides, fed from the guard rings
     foreach side {1 -1} {
-        set x0 [expr {$side * 60.5}]
-        set x1 [expr {$side * 62.5}]
-        rect metal2 $x0 -2.0 $x1 15.5
-        rect metal2 [expr {$side * 29.21}] -1.4 $x0 1.4
+        set x0 [expr {$side * ($ring1 + 1.8)}]
+        set x1 [expr {$side * ($ring1 + 3.8)}]
+        rect metal2 $x0 -2.0 $x1 [expr {$y2 + 1.6}]
+        rect metal2 [expr {$side * ($ring1 - 0.245)}] -1.4 $x0 1.4
         rect metal2 [expr {$side * ($ring2 - 0.245)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
     }
 
     # ports in the schematic's order, and casn for the self-test probe
-    pin rfin 1 metal1 -1.0 -8.8 1.0 -6.8
-    pin lsrc 2 metal2 -1.0 -12.3 1.0 -10.3
-    pin rfout 3 metal2 -1.0 19.3 1.0 21.3
-    pin vbg 4 metal1 -65.295 35.0 -64.705 36.5
-    pin vcas 5 metal1 $xv 24.0 [expr {$xv + 1.0}] 26.0
-    pin vdd 6 metal3 -5.0 [expr {$ym + 11.5}] 5.0 [expr {$ym + 13.5}]
-    pin vss 7 metal2 60.5 5.0 62.5 7.0
-    pin casn 0 metal2 -1.0 5.8 1.0 7.8
+    pin rfin 1 metal1 -1.0 [expr {-$h1 - 2.56}] 1.0 [expr {-$h1 - 1.06}]
+    pin lsrc 2 metal2 -1.0 [expr {$lsrc0 + 1.0}] 1.0 [expr {$lsrc0 + 3.0}]
+    pin rfout 3 metal2 -1.0 [expr {$out0 + 1.0}] 1.0 [expr {$out0 + 3.0}]
+    pin vbg 4 metal1 -35.795 [expr {$yr + 20.7}] -35.205 [expr {$yr + 22.3}]
+    pin vcas 5 metal1 $xv [expr {$y2 + $h2 + 3.0}] [expr {$xv + 1.0}] [expr {$y2 + $h2 + 5.0}]
+    pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 16.5 [expr {$yt + 1.3}]
+    pin vss 7 metal2 [expr {$ring1 + 1.8}] 4.0 [expr {$ring1 + 3.8}] 6.0
+    pin casn 0 metal2 -1.0 [expr {$casn0 + 1.0}] 1.0 [expr {$casn0 + 3.0}]
 
     select top cell
     puts "lna_core: [box values]"
