@@ -35,95 +35,137 @@ proc stack {x0 y0 x1 y1} {
     }
 }
 
-# Finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc), in the generator's guard ring.
-# Poly bars join all finger ends and carry a contact at every finger end, so each gate is contacted at both
-# ends. The m1 gate bars inside the ring cross it at a few gaps in the ring's own m1, into a wide band on the
-# source side and a narrow bar on the drain side, which the sides of an m1 loop join.
+# Guard ring: a tap diffusion all round, strapped in m1, with its contacts in short groups; the m1 is cut
+# where a gate wire leaves. gaps lists {side from to} with side one of left right bottom top.
+# Contacts all along the ring gave every finger's body a resistor to each contact, which the simulator
+# then had to solve as one dense block.
+proc guard_ring {x0 y0 x1 y1 gaps} {
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y0 + 0.085}]
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x0 + 0.085}] [expr {$y1 + 0.085}]
+    rect psubdiff [expr {$x1 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    foreach side {left right bottom top} {
+        switch $side {
+            left   {set c $x0; set from $y0; set to $y1}
+            right  {set c $x1; set from $y0; set to $y1}
+            bottom {set c $y0; set from $x0; set to $x1}
+            top    {set c $y1; set from $x0; set to $x1}
+        }
+        set cuts {}
+        foreach gap $gaps {
+            if {[lindex $gap 0] eq $side} {
+                lappend cuts [lrange $gap 1 2]
+            }
+        }
+        set cuts [lsort -real -index 0 $cuts]
+
+        # m1 with its gaps
+        set start [expr {$from - 0.16}]
+        foreach cut [concat $cuts [list [list [expr {$to + 0.16}] 0]]] {
+            set stop [lindex $cut 0]
+            if {$side eq "left" || $side eq "right"} {
+                rect metal1 [expr {$c - 0.16}] $start [expr {$c + 0.16}] $stop
+            } else {
+                rect metal1 $start [expr {$c - 0.115}] $stop [expr {$c + 0.115}]
+            }
+            set start [lindex $cut 1]
+        }
+
+        # contact groups of 0.8 um every 2.4 um, none in a gap
+        set count [expr {int(($to - $from - 1.2) / 2.4) + 1}]
+        set first [expr {($from + $to) / 2.0 - ($count - 1) * 1.2}]
+        for {set k 0} {$k < $count} {incr k} {
+            set a [expr {$first + $k * 2.4 - 0.4}]
+            set b [expr {$a + 0.8}]
+            set clear 1
+            foreach cut $cuts {
+                if {$b > [lindex $cut 0] - 0.3 && $a < [lindex $cut 1] + 0.3} {
+                    set clear 0
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            if {$side eq "left" || $side eq "right"} {
+                rect locali [expr {$c - 0.085}] [expr {$a - 0.08}] [expr {$c + 0.085}] [expr {$b + 0.08}]
+                rect psubdiffcont [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
+                rect viali [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
+            } else {
+                rect locali [expr {$a - 0.08}] [expr {$c - 0.085}] [expr {$b + 0.08}] [expr {$c + 0.085}]
+                rect psubdiffcont $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
+                rect viali $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
+            }
+        }
+    }
+}
+
+# Finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc).
+# Every finger is contacted at both ends. In m1 the gate is a wide plate on the source side and a narrow bar
+# on the drain side, joined at both ends of the array, all inside the guard ring.
 # Even stripes (sources) leave downwards to ybottom and odd stripes (drains) upwards to ytop, in m2, each
 # taken up to m2 on its own half of the finger, so that drain and source m2 never run side by side.
-# Returns the half width of the guard ring.
-proc finger_array {name nf w xc yc ybottom ytop crossings} {
+# Returns {half width, plate depth, bar height, ring half width, ring bottom, ring top} relative to (xc, yc).
+proc finger_array {name nf w xc yc ybottom ytop band gaps} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-        w $w l 0.15 nf $nf viagl 100 viagr 100]
+        w $w l 0.15 nf $nf guard 0]
     place $cell $name $xc $yc
 
     set h [expr {$w / 2.0}]
     set half [expr {$nf / 2 * 0.48}]
-    set ring [expr {$half + 0.655}]
-    set bar [expr {$half - 0.24 + 0.165}]
-    set loop [expr {$ring + 1.195}]
-    set gaps {}
-    for {set k 0} {$k < $crossings} {incr k} {
-        lappend gaps [expr {$xc - $half + ($k + 0.5) * 2 * $half / $crossings}]
-    }
+    set plate [expr {$h + 0.16 + $band}]
+    set top [expr {$h + 1.0}]
+    set side [expr {$half + 1.15}]
 
-    # poly bars and their contacts; the generator contacts even fingers below and odd ones above
-    foreach side {1 -1} {
-        rect poly [expr {$xc - $bar}] [expr {$yc + $side * ($h + 0.11)}] \
-            [expr {$xc + $bar}] [expr {$yc + $side * ($h + 0.44)}]
-        rect locali [expr {$xc - $bar - 0.03}] [expr {$yc + $side * ($h + 0.19)}] \
-            [expr {$xc + $bar + 0.03}] [expr {$yc + $side * ($h + 0.36)}]
-    }
+    # the generator contacts even fingers below and odd ones above; each other end gets a contact of its own,
+    # 0.65 um out so that its poly clears the generator's, and m1 joins them all
     for {set j 0} {$j < $nf} {incr j} {
         set x [expr {$xc - $half + ($j + 0.5) * 0.48}]
-        set side [expr {$j % 2 == 0 ? 1 : -1}]
-        set y0 [expr {$yc + $side * ($h + 0.19)}]
-        set y1 [expr {$yc + $side * ($h + 0.36)}]
+        set s [expr {$j % 2 == 0 ? 1 : -1}]
+        rect poly [expr {$x - 0.075}] [expr {$yc + $s * $h}] [expr {$x + 0.075}] [expr {$yc + $s * ($h + 0.98)}]
+        rect poly [expr {$x - 0.135}] [expr {$yc + $s * ($h + 0.65)}] [expr {$x + 0.135}] [expr {$yc + $s * ($h + 0.98)}]
+        rect locali [expr {$x - 0.085}] [expr {$yc + $s * ($h + 0.65)}] [expr {$x + 0.085}] [expr {$yc + $s * ($h + 0.98)}]
+        set y0 [expr {$yc + $s * ($h + 0.73)}]
+        set y1 [expr {$yc + $s * ($h + 0.9)}]
         rect polycont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
         rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     }
 
-    # guard ring strapped in m1 all round, with gaps where the gate crosses it
-    foreach side {1 -1} {
-        set x0 [expr {$xc - $ring - 0.03}]
-        foreach gap [concat $gaps [expr {$xc + $ring + 0.43}]] {
-            set x1 [expr {$gap - 0.4}]
-            rect metal1 $x0 [expr {$yc + $side * ($h + 0.67)}] $x1 [expr {$yc + $side * ($h + 0.9)}]
-            rect viali [expr {max($x0 + 0.06, $xc - $ring + 0.5)}] [expr {$yc + $side * ($h + 0.7)}] \
-                [expr {min($x1 - 0.06, $xc + $ring - 0.5)}] [expr {$yc + $side * ($h + 0.87)}]
-            set x0 [expr {$gap + 0.4}]
-        }
-    }
-    foreach side {1 -1} {
-        set x0 [expr {$xc + $side * ($ring - 0.26)}]
-        set x1 [expr {$xc + $side * ($ring + 0.03)}]
-        rect metal1 $x0 [expr {$yc - $h - 0.76}] $x1 [expr {$yc + $h + 0.76}]
-        set x0 [expr {$xc + $side * ($ring - 0.245)}]
-        set x1 [expr {$xc + $side * ($ring + 0.015)}]
-        rect via1 $x0 [expr {$yc - 1.35}] $x1 [expr {$yc + 1.35}]
+    # gate in m1
+    rect metal1 [expr {$xc - $side}] [expr {$yc - $plate}] [expr {$xc + $side}] [expr {$yc - $h - 0.16}]
+    rect metal1 [expr {$xc - $side}] [expr {$yc + $h + 0.16}] [expr {$xc + $side}] [expr {$yc + $top}]
+    foreach s {1 -1} {
+        rect metal1 [expr {$xc + $s * ($half + 0.35)}] [expr {$yc - $plate}] [expr {$xc + $s * $side}] [expr {$yc + $top}]
     }
 
-    # gate: bars inside the ring, links through its gaps, band and bar outside, loop sides
-    foreach side {1 -1} {
-        rect metal1 [expr {$xc - $ring + 0.42}] [expr {$yc + $side * ($h + 0.16)}] \
-            [expr {$xc + $ring - 0.42}] [expr {$yc + $side * ($h + 0.48)}]
-        foreach gap $gaps {
-            rect metal1 [expr {$gap - 0.25}] [expr {$yc + $side * ($h + 0.16)}] \
-                [expr {$gap + 0.25}] [expr {$yc + $side * ($h + 1.06)}]
-        }
+    # guard ring 0.45 um outside the gate, up to m2 on both sides
+    set ring [expr {$side + 0.45}]
+    set ring0 [expr {-$plate - 0.45}]
+    set ring1 [expr {$top + 0.45}]
+    set cuts {}
+    foreach gap $gaps {
+        lappend cuts [list [lindex $gap 0] [expr {[lindex $gap 1] + ([lindex $gap 0] in {left right} ? $yc : $xc)}] \
+            [expr {[lindex $gap 2] + ([lindex $gap 0] in {left right} ? $yc : $xc)}]]
     }
-    rect metal1 [expr {$xc - $loop}] [expr {$yc - $h - 2.56}] [expr {$xc + $loop}] [expr {$yc - $h - 1.06}]
-    rect metal1 [expr {$xc - $loop}] [expr {$yc + $h + 1.06}] [expr {$xc + $loop}] [expr {$yc + $h + 1.4}]
-    foreach side {1 -1} {
-        rect metal1 [expr {$xc + $side * ($ring + 0.195)}] [expr {$yc - $h - 2.56}] \
-            [expr {$xc + $side * $loop}] [expr {$yc + $h + 1.4}]
+    guard_ring [expr {$xc - $ring}] [expr {$yc + $ring0}] [expr {$xc + $ring}] [expr {$yc + $ring1}] $cuts
+    foreach s {1 -1} {
+        rect via1 [expr {$xc + $s * $ring - 0.13}] [expr {$yc - 1.35}] [expr {$xc + $s * $ring + 0.13}] [expr {$yc + 1.35}]
     }
 
     # source and drain stripes
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$xc - $half + $i * 0.48}]
-        set side [expr {$i % 2 == 0 ? -1 : 1}]
-        rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $side * ($h - 0.08)}]
-        rect via1 [expr {$x - 0.13}] [expr {$yc + $side * 0.04}] [expr {$x + 0.13}] [expr {$yc + $side * ($h - 0.12)}]
-        if {$side < 0} {
+        set s [expr {$i % 2 == 0 ? -1 : 1}]
+        rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.08)}]
+        rect via1 [expr {$x - 0.13}] [expr {$yc + $s * 0.04}] [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.12)}]
+        if {$s < 0} {
             rect metal2 [expr {$x - 0.15}] [expr {$yc - $h - 0.1}] [expr {$x + 0.15}] $yc
             rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc - $h - 0.1}]
         } else {
-            rect metal2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$yc + $h + 1.5}]
-            rect metal2 [expr {$x - 0.33}] [expr {$yc + $h + 1.5}] [expr {$x + 0.33}] $ytop
+            rect metal2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$yc + $ring1 + 0.3}]
+            rect metal2 [expr {$x - 0.33}] [expr {$yc + $ring1 + 0.3}] [expr {$x + 0.33}] $ytop
         }
     }
-    return $ring
+    return [list $half $plate $top $ring $ring0 $ring1]
 }
 
 if {[catch {
@@ -136,23 +178,25 @@ if {[catch {
     # each strap is 4 um of m2 and m3
     set h1 2.0
     set h2 8.0
-    set lsrc0 [expr {-$h1 - 6.86}]
-    set casn0 [expr {$h1 + 1.7}]
-    set y2 [expr {$casn0 + 4.2 + $h2 + 2.56}]
-    set out0 [expr {$y2 + $h2 + 1.7}]
-    set ring1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 8]
-    set ring2 [finger_array xm2 60 16 0 $y2 [expr {$casn0 + 4.0}] $out0 4]
+    set lsrc0 -8.5
+    set casn0 3.9
+    set y2 18.325
+    set out0 28.225
+    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.5 {{left -3.66 -2.34}}]
+    set m2 [finger_array xm2 60 16 0 $y2 [expr {$casn0 + 4.0}] $out0 1.5 {{top 14.61 15.69}}]
+    set ring1 [lindex $m1 3]
+    set ring2 [lindex $m2 3]
 
     strap -29.15 $lsrc0 29.15 [expr {$lsrc0 + 4.0}]
     strap -29.15 $casn0 29.15 [expr {$casn0 + 4.0}]
     strap -14.75 $out0 27.0 [expr {$out0 + 4.0}]
 
-    # gate bias resistor from vbg to the m1 gate band, outside the left vss rail
+    # gate bias resistor from vbg to the m1 gate plate, outside the left vss rail
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
         w 0.69 l 41 guard 0]
-    set yr [expr {-$h1 - 1.81 + 21.5}]
+    set yr 18.5
     place $cell xrbias -35.5 $yr
-    rect metal1 -35.795 [expr {-$h1 - 2.56}] [expr {-$ring1 - 0.195}] [expr {-$h1 - 1.06}]
+    rect metal1 -35.795 -3.5 -29.5 -2.5
 
     # load resistor from the rfout strap up to vdd
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
@@ -168,11 +212,11 @@ if {[catch {
     rect via2 17.1 [expr {$yt + 0.2}] 26.9 [expr {$yt + 1.2}]
 
     # cascode gate decoupling, 2 x 2 plates of 20 um
-    # the bottom plates are joined in m3 and keep 1.2 um from the rfout strap's m3,
+    # the bottom plates are joined in m3 and keep 1.2 um from unrelated m3,
     # and the top plates' m4 columns are joined by a bar 0.3 um beyond the bottom plates' m4
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w 20 l 20 nx 2 ny 2]
-    set xm -8.5
+    set xm -9.5
     set ym [expr {$out0 + 4.0 + 1.57 + 21.6}]
     place $cell xcvcas $xm $ym
     rect metal3 [expr {$xm - 0.6}] [expr {$ym - 21.0}] [expr {$xm + 0.6}] [expr {$ym + 21.0}]
@@ -180,33 +224,33 @@ if {[catch {
     foreach column {-12.26 10.8} {
         rect metal4 [expr {$xm + $column - 0.26}] [expr {$ym + 21.6}] [expr {$xm + $column + 0.26}] [expr {$ym + 22.5}]
     }
-    set xv [expr {$ring2 + 0.195}]
+    set xv 14.75
     rect metal4 [expr {$xm - 12.52}] [expr {$ym + 21.9}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vdd from the bottom plates over to the load resistor
     rect metal3 [expr {$xm + 22.0}] [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
 
-    # vcas from the m2 gate loop up to the top plates' bar
-    rect metal1 $xv [expr {$y2 + $h2 + 1.4}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+    # vcas from the m2 gate loop through its ring up to the top plates' bar
+    rect metal1 $xv [expr {$y2 + 8.6}] [expr {$xv + 0.8}] [expr {$ym + 22.5}]
     stack $xv [expr {$ym + 21.5}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vss rails on both sides, fed from the guard rings
     foreach side {1 -1} {
-        set x0 [expr {$side * ($ring1 + 1.8)}]
-        set x1 [expr {$side * ($ring1 + 3.8)}]
-        rect metal2 $x0 -2.0 $x1 [expr {$y2 + 1.6}]
-        rect metal2 [expr {$side * ($ring1 - 0.245)}] -1.4 $x0 1.4
-        rect metal2 [expr {$side * ($ring2 - 0.245)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
+        set x0 [expr {$side * 31.2}]
+        set x1 [expr {$side * 33.2}]
+        rect metal2 $x0 -1.6 $x1 [expr {$y2 + 1.6}]
+        rect metal2 [expr {$side * ($ring1 - 0.13)}] -1.4 $x0 1.4
+        rect metal2 [expr {$side * ($ring2 - 0.13)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
     }
 
     # ports in the schematic's order, and casn for the self-test probe
-    pin rfin 1 metal1 -1.0 [expr {-$h1 - 2.56}] 1.0 [expr {-$h1 - 1.06}]
+    pin rfin 1 metal1 -1.0 -3.66 1.0 -2.16
     pin lsrc 2 metal2 -1.0 [expr {$lsrc0 + 1.0}] 1.0 [expr {$lsrc0 + 3.0}]
     pin rfout 3 metal2 -1.0 [expr {$out0 + 1.0}] 1.0 [expr {$out0 + 3.0}]
     pin vbg 4 metal1 -35.795 [expr {$yr + 20.7}] -35.205 [expr {$yr + 22.3}]
-    pin vcas 5 metal1 $xv [expr {$y2 + $h2 + 3.0}] [expr {$xv + 1.0}] [expr {$y2 + $h2 + 5.0}]
-    pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 16.5 [expr {$yt + 1.3}]
-    pin vss 7 metal2 [expr {$ring1 + 1.8}] 4.0 [expr {$ring1 + 3.8}] 6.0
+    pin vcas 5 metal1 $xv [expr {$y2 + 11.0}] [expr {$xv + 0.8}] [expr {$y2 + 13.0}]
+    pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 14.0 [expr {$yt + 1.3}]
+    pin vss 7 metal2 31.2 4.0 33.2 6.0
     pin casn 0 metal2 -1.0 [expr {$casn0 + 1.0}] 1.0 [expr {$casn0 + 3.0}]
 
     select top cell
