@@ -7,8 +7,8 @@ xrbias vbg rfin vss sky130_fd_pr__res_high_po w=0.69 l=41
 xm1 casn rfin lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
 
 * cascode twice m1, so the miller term on cgd1 stays small
-* 16 um fingers: each finger is a device of its own once extracted, and 240 of them made the self-test too slow
-xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98
+* 8 um fingers halve the devices that an extraction hands to every bench, at 1.5 ohm of cascode gate resistance
+xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=120 ad=139.2 as=141.52 pd=994.8 ps=1011.38
 
 * cascode gate decoupling, 3.2 pF in four 20 um plates, since the kit's generator stops at 30 um
 * returned to vdd, not vss: with vss on its down-bonds this gives 0.8 to 1.1 dB more s11 margin at 0.5 nH

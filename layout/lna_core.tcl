@@ -113,21 +113,21 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps} {
     set h [expr {$w / 2.0}]
     set half [expr {$nf / 2 * 0.48}]
     set plate [expr {$h + 0.16 + $band}]
-    set top [expr {$h + 1.0}]
+    set top [expr {$h + 0.6}]
     set side [expr {$half + 1.15}]
 
-    # the generator contacts even fingers below and odd ones above; each other end gets a contact of its own,
-    # 0.65 um out so that its poly clears the generator's, and m1 joins them all
+    # the generator contacts even fingers below and odd ones above; each other end is joined in poly to
+    # its neighbour's contact, which keeps the gate's poly short and its network free of long poly bars
     for {set j 0} {$j < $nf} {incr j} {
         set x [expr {$xc - $half + ($j + 0.5) * 0.48}]
         set s [expr {$j % 2 == 0 ? 1 : -1}]
-        rect poly [expr {$x - 0.075}] [expr {$yc + $s * $h}] [expr {$x + 0.075}] [expr {$yc + $s * ($h + 0.98)}]
-        rect poly [expr {$x - 0.135}] [expr {$yc + $s * ($h + 0.65)}] [expr {$x + 0.135}] [expr {$yc + $s * ($h + 0.98)}]
-        rect locali [expr {$x - 0.085}] [expr {$yc + $s * ($h + 0.65)}] [expr {$x + 0.085}] [expr {$yc + $s * ($h + 0.98)}]
-        set y0 [expr {$yc + $s * ($h + 0.73)}]
-        set y1 [expr {$yc + $s * ($h + 0.9)}]
-        rect polycont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-        rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        set y0 [expr {$yc + $s * ($h + 0.11)}]
+        set y1 [expr {$yc + $s * ($h + 0.26)}]
+        if {$j < $nf - 1} {
+            rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.48}] $y1
+        } else {
+            rect poly [expr {$x - 0.48}] $y0 [expr {$x + 0.075}] $y1
+        }
     }
 
     # gate in m1
@@ -137,10 +137,10 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps} {
         rect metal1 [expr {$xc + $s * ($half + 0.35)}] [expr {$yc - $plate}] [expr {$xc + $s * $side}] [expr {$yc + $top}]
     }
 
-    # guard ring 0.45 um outside the gate, up to m2 on both sides
-    set ring [expr {$side + 0.45}]
-    set ring0 [expr {-$plate - 0.45}]
-    set ring1 [expr {$top + 0.45}]
+    # guard ring 0.6 um outside the gate, up to m2 on both sides
+    set ring [expr {$side + 0.6}]
+    set ring0 [expr {-$plate - 0.6}]
+    set ring1 [expr {$top + 0.6}]
     set cuts {}
     foreach gap $gaps {
         lappend cuts [list [lindex $gap 0] [expr {[lindex $gap 1] + ([lindex $gap 0] in {left right} ? $yc : $xc)}] \
@@ -158,8 +158,8 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps} {
         rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.08)}]
         rect via1 [expr {$x - 0.13}] [expr {$yc + $s * 0.04}] [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.12)}]
         if {$s < 0} {
-            rect metal2 [expr {$x - 0.15}] [expr {$yc - $h - 0.1}] [expr {$x + 0.15}] $yc
-            rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc - $h - 0.1}]
+            rect metal2 [expr {$x - 0.15}] [expr {$yc + $ring0 - 0.3}] [expr {$x + 0.15}] $yc
+            rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc + $ring0 - 0.3}]
         } else {
             rect metal2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$yc + $ring1 + 0.3}]
             rect metal2 [expr {$x - 0.33}] [expr {$yc + $ring1 + 0.3}] [expr {$x + 0.33}] $ytop
@@ -174,29 +174,27 @@ if {[catch {
     load lna_core
     box 0 0 0 0
 
-    # m1 (120 fingers of 4 um) below, m2 (60 fingers of 16 um) above, casn between them
+    # m1 (120 fingers of 4 um) below, m2 (120 fingers of 8 um) above, casn between them
     # each strap is 4 um of m2 and m3
-    set h1 2.0
-    set h2 8.0
-    set lsrc0 -8.5
-    set casn0 3.9
-    set y2 18.325
-    set out0 28.225
-    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.5 {{left -3.66 -2.34}}]
-    set m2 [finger_array xm2 60 16 0 $y2 [expr {$casn0 + 4.0}] $out0 1.5 {{top 14.61 15.69}}]
+    set lsrc0 -8.2
+    set casn0 4.0
+    set y2 14.3
+    set out0 20.4
+    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.0 {{left -3.2 -2.12}}]
+    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {{top 29.01 30.09}}]
     set ring1 [lindex $m1 3]
     set ring2 [lindex $m2 3]
 
     strap -29.15 $lsrc0 29.15 [expr {$lsrc0 + 4.0}]
     strap -29.15 $casn0 29.15 [expr {$casn0 + 4.0}]
-    strap -14.75 $out0 27.0 [expr {$out0 + 4.0}]
+    strap -29.15 $out0 29.15 [expr {$out0 + 4.0}]
 
     # gate bias resistor from vbg to the m1 gate plate, outside the left vss rail
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
         w 0.69 l 41 guard 0]
-    set yr 18.5
+    set yr 18.84
     place $cell xrbias -35.5 $yr
-    rect metal1 -35.795 -3.5 -29.5 -2.5
+    rect metal1 -35.795 -3.06 -29.5 -2.26
 
     # load resistor from the rfout strap up to vdd
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
@@ -224,33 +222,33 @@ if {[catch {
     foreach column {-12.26 10.8} {
         rect metal4 [expr {$xm + $column - 0.26}] [expr {$ym + 21.6}] [expr {$xm + $column + 0.26}] [expr {$ym + 22.5}]
     }
-    set xv 14.75
+    set xv 29.15
     rect metal4 [expr {$xm - 12.52}] [expr {$ym + 21.9}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vdd from the bottom plates over to the load resistor
     rect metal3 [expr {$xm + 22.0}] [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
 
     # vcas from the m2 gate loop through its ring up to the top plates' bar
-    rect metal1 $xv [expr {$y2 + 8.6}] [expr {$xv + 0.8}] [expr {$ym + 22.5}]
+    rect metal1 $xv [expr {$y2 + 4.6}] [expr {$xv + 0.8}] [expr {$ym + 22.5}]
     stack $xv [expr {$ym + 21.5}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vss rails on both sides, fed from the guard rings
     foreach side {1 -1} {
-        set x0 [expr {$side * 31.2}]
-        set x1 [expr {$side * 33.2}]
+        set x0 [expr {$side * 31.35}]
+        set x1 [expr {$side * 33.35}]
         rect metal2 $x0 -1.6 $x1 [expr {$y2 + 1.6}]
         rect metal2 [expr {$side * ($ring1 - 0.13)}] -1.4 $x0 1.4
         rect metal2 [expr {$side * ($ring2 - 0.13)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
     }
 
     # ports in the schematic's order, and casn for the self-test probe
-    pin rfin 1 metal1 -1.0 -3.66 1.0 -2.16
+    pin rfin 1 metal1 -1.0 -3.16 1.0 -2.16
     pin lsrc 2 metal2 -1.0 [expr {$lsrc0 + 1.0}] 1.0 [expr {$lsrc0 + 3.0}]
     pin rfout 3 metal2 -1.0 [expr {$out0 + 1.0}] 1.0 [expr {$out0 + 3.0}]
     pin vbg 4 metal1 -35.795 [expr {$yr + 20.7}] -35.205 [expr {$yr + 22.3}]
-    pin vcas 5 metal1 $xv [expr {$y2 + 11.0}] [expr {$xv + 0.8}] [expr {$y2 + 13.0}]
+    pin vcas 5 metal1 $xv [expr {$y2 + 7.0}] [expr {$xv + 0.8}] [expr {$y2 + 9.0}]
     pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 14.0 [expr {$yt + 1.3}]
-    pin vss 7 metal2 31.2 4.0 33.2 6.0
+    pin vss 7 metal2 31.35 4.0 33.35 6.0
     pin casn 0 metal2 -1.0 [expr {$casn0 + 1.0}] 1.0 [expr {$casn0 + 3.0}]
 
     select top cell
