@@ -108,3 +108,65 @@ Threshold capacitor counted a 10 fF comparator
 Co-simulation library that does not load
    A d_cosim library that fails to load only gives a warning, and the logic outputs stay low. The co-simulation
    test checks that the library loaded and that the logic acted.
+
+Layout
+------
+
+The figures in these notes come from ``signoff sim`` and ``signoff extract`` runs on the layout as it stood when
+each failure was met, and from copies of the extracted netlist edited in a development deck (the core in the
+core_sp board, one corner). The final figures are those of the runs named in each note.
+
+Stale cell reloaded
+   The layout script loaded the lna_core.mag left by its last run and painted over it, so shapes taken out of the
+   script came back and failed DRC and LVS. The script deletes the old cell before it starts.
+
+Drain and source straps side by side
+   In the first drawn core every source and drain stripe went up to m2 along the whole finger, so the cascode's
+   drains and sources ran side by side in m1 and m2 over 240 fingers, and 1.5 um gate bands lay under the drain
+   straps. The extraction put 256 fF between casn and rfout, and about 360 fF more on rfout than the 20 fF estimate
+   that it replaced, which detuned the output: core_sp at tt gave an S21 of 15.4 dB at 0.5 nH and 13.5 dB at 1 nH,
+   against 19.0 and 15.9 dB on the schematic, and K fell to 0.99 at 0.5 nH. Each stripe now reaches m2 on its own
+   half of the finger only (drains on the upper half, sources on the lower), and the drain side carries only a
+   narrow gate bar. casn to rfout is 168 fF in the final extraction.
+
+Guard ring strapped on two sides
+   With the generator's guard ring, whose vias could only be on its sides once the gate left at both finger ends,
+   the top and bottom of the ring were local interconnect alone. The extraction put up to 470 ohm (260 ohm on
+   average) between VSS and the fingers' bodies, and in a 20 ns transient of the core at tt this took 1.4 dB off
+   the output swing (103 mV against 121 mV with the body resistors shorted). The script now draws its own guard
+   rings outside the gate wiring, strapped in m1 all round, and the body resistance is 12 ohm on average.
+
+M1 gate resistor counted twice
+   xrgate (0.89 ohm) stood for the resistance of M1's gate fingers, which the kit's model leaves out. Magic's
+   resistance extraction already places each finger's gate terminal at the middle of the channel and adds the poly
+   from there to both contacted ends (678 ohm for each half of a 4 um finger), so the finger resistance is in the
+   extracted netlist, at R/4 a finger rather than the distributed R/12. With xrgate drawn as nine strips of 3.34 um
+   (clean in DRC and LVS), the extraction gave about 9 ohm from RFIN to the gates: 2.3 ohm from the port to the
+   strips' contact rows, 0.9 ohm in the strips and 6.3 ohm of gate wiring, contacts and fingers. xrgate is removed
+   from the schematic, so runs with ``--schematic`` leave the gate resistance out. The final extraction gives
+   5.7 ohm from the rfin label to the 120 gates, 2.8 ohm of it finger poly. On the noise bench at tt NF is 1.28 and
+   1.32 dB at 0.5 and 1 nH on the extracted core, against 0.90 and 0.95 dB on the schematic with xrgate.
+
+Self-test too slow on the extracted core
+   Once extracted, every finger is a device of its own with terminals of its own, and the wire resistance ties
+   the fingers into networks that the simulator must factor at every time point. The first core (360 fingers,
+   16,500 resistors) had not finished one self-test run folder at tt after 15 min of CPU, and with all wire
+   resistance removed the 360 fingers alone took 314 s against 77 s on the schematic. Most of the time went into
+   the gate and body networks, which reduced to a few hundred nodes with 20 to 60 resistors each: a 4 ns transient
+   of the core took 57 ms of CPU a time point, 20 of its 23 s in factoring. The cascode now has 120 fingers of
+   8 um (the same W and L), each finger end that the generator leaves open is joined in poly to its neighbour's
+   contact instead of continuous poly and local-interconnect bars, and the guard-ring contacts come in groups. The
+   gate networks now have about 6 resistors a node, and the core 3,690 resistors and 240 fingers. The self-test is
+   still far over the CI budget (see the run times in the next note's source, signoff sim selftest at tt), so this
+   stays open.
+
+S11 at the short bond wire on the extracted core
+   The extraction adds about 70 fF at RFIN (28 fF to VSS, 24 fF to LSRC and 18 fF to casn, which the Miller effect
+   doubles), besides the body and cascode-gate resistance, and together they take about 3.5 dB off S11 at 0.5 nH:
+   -9.4 dB at ss_hot and -9.1 dB at ss_cold against -12.9 and -12.6 dB on the schematic (sp bench at lbond 0.5 nH,
+   ``signoff sim signoff/suntap.toml sp``). Retuning Lg does not recover it, because the real part is short: at tt
+   the best value found on an earlier cut, 13 nH, gave -9.9 dB. Removing the RFIN capacitors from a copy of the
+   netlist gave back 2.3 dB at ss_cold, and shorting the body or the cascode-gate resistance about 0.9 dB each.
+   The layout was cut down as far as this (narrow source stripes over the gate plate, no long poly bars, the guard
+   ring 0.6 um from the gate); denser tap contacts gave 0.25 dB more at twice the simulation cost. The row stays
+   unmet on the extracted core at the slow corners.

@@ -35,10 +35,10 @@ proc stack {x0 y0 x1 y1} {
     }
 }
 
-# Guard ring: a tap diffusion all round, strapped in m1, with its contacts in short groups; the m1 is cut
-# where a gate wire leaves. gaps lists {side from to} with side one of left right bottom top.
-# Contacts all along the ring gave every finger's body a resistor to each contact, which the simulator
-# then had to solve as one dense block.
+# guard ring in tap diffusion, strapped in m1 and cut where a gate wire leaves
+# gaps lists {side from to}, side being left, right, bottom or top
+# the contacts come in short groups: contacts all along the ring gave every finger's body a resistor to
+# each of them, which the simulator then had to factor as one dense block
 proc guard_ring {x0 y0 x1 y1 gaps} {
     rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y0 + 0.085}]
     rect psubdiff [expr {$x0 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
@@ -99,12 +99,11 @@ proc guard_ring {x0 y0 x1 y1 gaps} {
     }
 }
 
-# Finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc).
-# Every finger is contacted at both ends. In m1 the gate is a wide plate on the source side and a narrow bar
-# on the drain side, joined at both ends of the array, all inside the guard ring.
-# Even stripes (sources) leave downwards to ybottom and odd stripes (drains) upwards to ytop, in m2, each
-# taken up to m2 on its own half of the finger, so that drain and source m2 never run side by side.
-# Returns {half width, plate depth, bar height, ring half width, ring bottom, ring top} relative to (xc, yc).
+# finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc)
+# the gate is an m1 plate on the source side and a narrow bar on the drain side, joined at both ends of the
+# array inside the guard ring; sources leave down to ybottom and drains up to ytop in m2, each stripe taken
+# to m2 on its own half of the finger so that drain and source m2 never run side by side
+# returns the half width, plate depth, bar height, ring half width, ring bottom and ring top
 proc finger_array {name nf w xc yc ybottom ytop band gaps} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w $w l 0.15 nf $nf guard 0]
@@ -196,7 +195,8 @@ if {[catch {
     place $cell xrbias -35.5 $yr
     rect metal1 -35.795 -3.06 -29.5 -2.26
 
-    # load resistor from the rfout strap up to vdd
+    # load resistor from the rfout strap up to vdd, its contacts against the body: the generator's default
+    # leaves 2 um of poly at each end, which the extraction would add to the 136 ohm
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
         w 10 l 28 guard 0 res_to_endcont 0.2]
     set yb [expr {$out0 + 2.0}]
