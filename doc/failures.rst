@@ -145,7 +145,8 @@ M1 gate resistor counted twice
    strips' contact rows, 0.9 ohm in the strips and 6.3 ohm of gate wiring, contacts and fingers. xrgate is removed
    from the schematic, so runs with ``--schematic`` leave the gate resistance out. The final extraction gives
    5.7 ohm from the rfin label to the 120 gates, 2.8 ohm of it finger poly. On the noise bench at tt NF is 1.28 and
-   1.32 dB at 0.5 and 1 nH on the extracted core, against 0.90 and 0.95 dB on the schematic with xrgate.
+   1.32 dB at 0.5 and 1 nH on the extracted core, against 0.90 and 0.95 dB on the schematic with xrgate and 0.86
+   and 0.90 dB without it.
 
 Self-test too slow on the extracted core
    Once extracted, every finger is a device of its own with terminals of its own, and the wire resistance ties
@@ -156,9 +157,11 @@ Self-test too slow on the extracted core
    of the core took 57 ms of CPU a time point, 20 of its 23 s in factoring. The cascode now has 120 fingers of
    8 um (the same W and L), each finger end that the generator leaves open is joined in poly to its neighbour's
    contact instead of continuous poly and local-interconnect bars, and the guard-ring contacts come in groups. The
-   gate networks now have about 6 resistors a node, and the core 3,690 resistors and 240 fingers. The self-test is
-   still far over the CI budget (see the run times in the next note's source, signoff sim selftest at tt), so this
-   stays open.
+   gate networks now have about 6 resistors a node, and the core 3,690 resistors and 240 fingers. The self-test
+   at tt still took 1,899 s and 1,945 s of CPU for its lbond 0.5 nH and 1 nH run folders (run by ngspice in the
+   folders of ``signoff sim signoff/suntap.toml selftest --corner tt --samples 0``, which stops a run at its
+   30 minute limit), against 77 s a folder on the schematic in the same run. That is 25 times the schematic's
+   time, far over the CI budget, and it stays open. On the same core the top bench took 115 s a folder against 5 s.
 
 S11 at the short bond wire on the extracted core
    The extraction adds about 70 fF at RFIN (28 fF to VSS, 24 fF to LSRC and 18 fF to casn, which the Miller effect

@@ -4,10 +4,11 @@
 xrbias vbg rfin vss sky130_fd_pr__res_high_po w=0.69 l=41
 
 * input device, w_opt at q_l 5.3, where the width sweep finds the least noise figure
+* its gate resistance, which the kit model leaves out, comes with the extraction of the drawn fingers
 xm1 casn rfin lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
 
 * cascode twice m1, so the miller term on cgd1 stays small
-* 8 um fingers halve the devices that an extraction hands to every bench, at 1.5 ohm of cascode gate resistance
+* 8 um fingers halve the devices that an extraction hands to every bench, at 1.8 ohm of gate resistance
 xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=120 ad=139.2 as=141.52 pd=994.8 ps=1011.38
 
 * cascode gate decoupling, 3.2 pF in four 20 um plates, since the kit's generator stops at 30 um
