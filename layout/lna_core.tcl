@@ -1,0 +1,263 @@
+# lna_core in magic batch mode, written to lna_core.mag in the current folder
+
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc place {cell name x y} {
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# wide strap in m2 and m3
+proc strap {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    rect metal3 $x0 $y0 $x1 $y1
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+# via stack from m1 to m4
+proc stack {x0 y0 x1 y1} {
+    foreach layer {metal1 metal2 metal3 metal4} {
+        rect $layer $x0 $y0 $x1 $y1
+    }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+    }
+}
+
+# guard ring in tap diffusion, strapped in m1 and cut where a gate wire leaves
+# gaps lists {side from to}, side being left, right, bottom or top
+# the contacts come in short groups: contacts all along the ring gave every finger's body a resistor to
+# each of them, which the simulator then had to factor as one dense block
+proc guard_ring {x0 y0 x1 y1 gaps} {
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y0 + 0.085}]
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x0 + 0.085}] [expr {$y1 + 0.085}]
+    rect psubdiff [expr {$x1 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    foreach side {left right bottom top} {
+        switch $side {
+            left   {set c $x0; set from $y0; set to $y1}
+            right  {set c $x1; set from $y0; set to $y1}
+            bottom {set c $y0; set from $x0; set to $x1}
+            top    {set c $y1; set from $x0; set to $x1}
+        }
+        set cuts {}
+        foreach gap $gaps {
+            if {[lindex $gap 0] eq $side} {
+                lappend cuts [lrange $gap 1 2]
+            }
+        }
+        set cuts [lsort -real -index 0 $cuts]
+
+        # m1 with its gaps
+        set start [expr {$from - 0.16}]
+        foreach cut [concat $cuts [list [list [expr {$to + 0.16}] 0]]] {
+            set stop [lindex $cut 0]
+            if {$side eq "left" || $side eq "right"} {
+                rect metal1 [expr {$c - 0.16}] $start [expr {$c + 0.16}] $stop
+            } else {
+                rect metal1 $start [expr {$c - 0.115}] $stop [expr {$c + 0.115}]
+            }
+            set start [lindex $cut 1]
+        }
+
+        # contact groups of 0.8 um every 2.4 um, none in a gap
+        set count [expr {int(($to - $from - 1.2) / 2.4) + 1}]
+        set first [expr {($from + $to) / 2.0 - ($count - 1) * 1.2}]
+        for {set k 0} {$k < $count} {incr k} {
+            set a [expr {$first + $k * 2.4 - 0.4}]
+            set b [expr {$a + 0.8}]
+            set clear 1
+            foreach cut $cuts {
+                if {$b > [lindex $cut 0] - 0.3 && $a < [lindex $cut 1] + 0.3} {
+                    set clear 0
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            if {$side eq "left" || $side eq "right"} {
+                rect locali [expr {$c - 0.085}] [expr {$a - 0.08}] [expr {$c + 0.085}] [expr {$b + 0.08}]
+                rect psubdiffcont [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
+                rect viali [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
+            } else {
+                rect locali [expr {$a - 0.08}] [expr {$c - 0.085}] [expr {$b + 0.08}] [expr {$c + 0.085}]
+                rect psubdiffcont $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
+                rect viali $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
+            }
+        }
+    }
+}
+
+# finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc)
+# the gate is an m1 plate on the source side and a narrow bar on the drain side, joined at both ends of the
+# array inside the guard ring; sources leave down to ybottom and drains up to ytop in m2, each stripe taken
+# to m2 on its own half of the finger so that drain and source m2 never run side by side
+# returns the half width, plate depth, bar height, ring half width, ring bottom and ring top
+proc finger_array {name nf w xc yc ybottom ytop band gaps} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $w l 0.15 nf $nf guard 0]
+    place $cell $name $xc $yc
+
+    set h [expr {$w / 2.0}]
+    set half [expr {$nf / 2 * 0.48}]
+    set plate [expr {$h + 0.16 + $band}]
+    set top [expr {$h + 0.6}]
+    set side [expr {$half + 1.15}]
+
+    # the generator contacts even fingers below and odd ones above; each other end is joined in poly to
+    # its neighbour's contact, which keeps the gate's poly short and its network free of long poly bars
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$xc - $half + ($j + 0.5) * 0.48}]
+        set s [expr {$j % 2 == 0 ? 1 : -1}]
+        set y0 [expr {$yc + $s * ($h + 0.11)}]
+        set y1 [expr {$yc + $s * ($h + 0.26)}]
+        if {$j < $nf - 1} {
+            rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.48}] $y1
+        } else {
+            rect poly [expr {$x - 0.48}] $y0 [expr {$x + 0.075}] $y1
+        }
+    }
+
+    # gate in m1
+    rect metal1 [expr {$xc - $side}] [expr {$yc - $plate}] [expr {$xc + $side}] [expr {$yc - $h - 0.16}]
+    rect metal1 [expr {$xc - $side}] [expr {$yc + $h + 0.16}] [expr {$xc + $side}] [expr {$yc + $top}]
+    foreach s {1 -1} {
+        rect metal1 [expr {$xc + $s * ($half + 0.35)}] [expr {$yc - $plate}] [expr {$xc + $s * $side}] [expr {$yc + $top}]
+    }
+
+    # guard ring 0.6 um outside the gate, up to m2 on both sides
+    set ring [expr {$side + 0.6}]
+    set ring0 [expr {-$plate - 0.6}]
+    set ring1 [expr {$top + 0.6}]
+    set cuts {}
+    foreach gap $gaps {
+        lappend cuts [list [lindex $gap 0] [expr {[lindex $gap 1] + ([lindex $gap 0] in {left right} ? $yc : $xc)}] \
+            [expr {[lindex $gap 2] + ([lindex $gap 0] in {left right} ? $yc : $xc)}]]
+    }
+    guard_ring [expr {$xc - $ring}] [expr {$yc + $ring0}] [expr {$xc + $ring}] [expr {$yc + $ring1}] $cuts
+    foreach s {1 -1} {
+        rect via1 [expr {$xc + $s * $ring - 0.13}] [expr {$yc - 1.35}] [expr {$xc + $s * $ring + 0.13}] [expr {$yc + 1.35}]
+    }
+
+    # source and drain stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xc - $half + $i * 0.48}]
+        set s [expr {$i % 2 == 0 ? -1 : 1}]
+        rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.08)}]
+        rect via1 [expr {$x - 0.13}] [expr {$yc + $s * 0.04}] [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.12)}]
+        if {$s < 0} {
+            rect metal2 [expr {$x - 0.15}] [expr {$yc + $ring0 - 0.3}] [expr {$x + 0.15}] $yc
+            rect metal2 [expr {$x - 0.33}] $ybottom [expr {$x + 0.33}] [expr {$yc + $ring0 - 0.3}]
+        } else {
+            rect metal2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$yc + $ring1 + 0.3}]
+            rect metal2 [expr {$x - 0.33}] [expr {$yc + $ring1 + 0.3}] [expr {$x + 0.33}] $ytop
+        }
+    }
+    return [list $half $plate $top $ring $ring0 $ring1]
+}
+
+if {[catch {
+    # start from an empty cell, not from the last run's
+    file delete -force lna_core.mag
+    load lna_core
+    box 0 0 0 0
+
+    # m1 (120 fingers of 4 um) below, m2 (120 fingers of 8 um) above, casn between them
+    # each strap is 4 um of m2 and m3
+    set lsrc0 -8.2
+    set casn0 4.0
+    set y2 14.3
+    set out0 20.4
+    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.0 {{left -3.2 -2.12}}]
+    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {{top 29.01 30.09}}]
+    set ring1 [lindex $m1 3]
+    set ring2 [lindex $m2 3]
+
+    strap -29.15 $lsrc0 29.15 [expr {$lsrc0 + 4.0}]
+    strap -29.15 $casn0 29.15 [expr {$casn0 + 4.0}]
+    strap -29.15 $out0 29.15 [expr {$out0 + 4.0}]
+
+    # gate bias resistor from vbg to the m1 gate plate, outside the left vss rail
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
+        w 0.69 l 41 guard 0]
+    set yr 18.84
+    place $cell xrbias -35.5 $yr
+    rect metal1 -35.795 -3.06 -29.5 -2.26
+
+    # load resistor from the rfout strap up to vdd, its contacts against the body: the generator's default
+    # leaves 2 um of poly at each end, which the extraction would add to the 136 ohm
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+        w 10 l 28 guard 0 res_to_endcont 0.2]
+    set yb [expr {$out0 + 2.0}]
+    set yt [expr {$yb + 28.37}]
+    place $cell xrload 22.0 [expr {$yb + 14.185}]
+    foreach y [list $yb $yt] {
+        rect metal1 17.02 [expr {$y - 0.3}] 26.98 [expr {$y + 0.3}]
+        rect via1 17.1 [expr {$y - 0.25}] 26.9 [expr {$y + 0.25}]
+    }
+    rect metal2 17.02 [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
+    rect via2 17.1 [expr {$yt + 0.2}] 26.9 [expr {$yt + 1.2}]
+
+    # cascode gate decoupling, 2 x 2 plates of 20 um
+    # the bottom plates are joined in m3 and keep 1.2 um from unrelated m3,
+    # and the top plates' m4 columns are joined by a bar 0.3 um beyond the bottom plates' m4
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w 20 l 20 nx 2 ny 2]
+    set xm -9.5
+    set ym [expr {$out0 + 4.0 + 1.57 + 21.6}]
+    place $cell xcvcas $xm $ym
+    rect metal3 [expr {$xm - 0.6}] [expr {$ym - 21.0}] [expr {$xm + 0.6}] [expr {$ym + 21.0}]
+    rect metal3 [expr {$xm - 22.46}] [expr {$ym - 0.6}] [expr {$xm + 22.46}] [expr {$ym + 0.6}]
+    foreach column {-12.26 10.8} {
+        rect metal4 [expr {$xm + $column - 0.26}] [expr {$ym + 21.6}] [expr {$xm + $column + 0.26}] [expr {$ym + 22.5}]
+    }
+    set xv 29.15
+    rect metal4 [expr {$xm - 12.52}] [expr {$ym + 21.9}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+
+    # vdd from the bottom plates over to the load resistor
+    rect metal3 [expr {$xm + 22.0}] [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
+
+    # vcas from the m2 gate loop through its ring up to the top plates' bar
+    rect metal1 $xv [expr {$y2 + 4.6}] [expr {$xv + 0.8}] [expr {$ym + 22.5}]
+    stack $xv [expr {$ym + 21.5}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+
+    # vss rails on both sides, fed from the guard rings
+    foreach side {1 -1} {
+        set x0 [expr {$side * 31.35}]
+        set x1 [expr {$side * 33.35}]
+        rect metal2 $x0 -1.6 $x1 [expr {$y2 + 1.6}]
+        rect metal2 [expr {$side * ($ring1 - 0.13)}] -1.4 $x0 1.4
+        rect metal2 [expr {$side * ($ring2 - 0.13)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
+    }
+
+    # ports in the schematic's order, and casn for the self-test probe
+    pin rfin 1 metal1 -1.0 -3.16 1.0 -2.16
+    pin lsrc 2 metal2 -1.0 [expr {$lsrc0 + 1.0}] 1.0 [expr {$lsrc0 + 3.0}]
+    pin rfout 3 metal2 -1.0 [expr {$out0 + 1.0}] 1.0 [expr {$out0 + 3.0}]
+    pin vbg 4 metal1 -35.795 [expr {$yr + 20.7}] -35.205 [expr {$yr + 22.3}]
+    pin vcas 5 metal1 $xv [expr {$y2 + 7.0}] [expr {$xv + 0.8}] [expr {$y2 + 9.0}]
+    pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 14.0 [expr {$yt + 1.3}]
+    pin vss 7 metal2 31.35 4.0 33.35 6.0
+    pin casn 0 metal2 -1.0 [expr {$casn0 + 1.0}] 1.0 [expr {$casn0 + 3.0}]
+
+    select top cell
+    puts "lna_core: [box values]"
+    save lna_core
+    cellname delete (UNNAMED)
+    writeall force
+} err]} {
+    puts stderr "lna_core: $err"
+    exit 1
+}
+quit -noprompt
