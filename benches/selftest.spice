@@ -1,5 +1,8 @@
 SUNTAP self-test, healthy core, tone level calibrated in the deck
 
+* klu factors the matrix of the extracted core about 10 % faster; this deck runs no .noise, which klu breaks
+.option klu
+
 .include ../ip/suntap.spice
 .include board.spice
 
@@ -86,15 +89,13 @@ let tone_gen = fixed_emf
 * a dead core asks for an unbounded tone and stalls the run, so the level stays within 10 dB of the fixed one
 let cal_high = fixed_emf*sqrt(10)
 let cal_low = fixed_emf/sqrt(10)
+let cal_bounded = (tone_cal gt cal_high) + (tone_cal lt cal_low)
 if tone_cal gt cal_high
   let tone_cal = cal_high
 end
 if tone_cal lt cal_low
   let tone_cal = cal_low
 end
-
-* the first plot's vectors are out of reach after the next run, so keep the results as variables
-set fixed_dbm = $&tone_dbm
 set fixed_cal = $&tone_cal
 
 let vpass = v(pass)
@@ -104,7 +105,16 @@ let flag_from = t_enable
 let flag_after = t_inject + 80e-9
 let flag_until = time[length(time) - 1]
 .include lib/flags.inc
-set pass_fixed_ok = $&pass_ok
+
+* the fixed-level flags stand whatever the calibration gives, so a dead core reads as a FAIL
+let fixed_dbm = tone_dbm
+let pass_fixed_ok = pass_ok
+print fixed_dbm pass_fixed_ok
+
+* a level held at its bound cannot put -30 dBm at the core, so the calibrated run would give no row figure
+if cal_bounded
+  echo "the tone needed for -30 dBm at the core is more than 10 dB from the fixed level, so no calibrated run is made"
+else
 
 * second run at the calibrated level
 alter vatone $fixed_cal
@@ -148,14 +158,12 @@ let flag_until = time[length(time) - 1]
 let t_flag_ns = 1e9*(flag_time - t_enable)
 let vds_peak_v = vecmax(v(rfout) - v(xdut.xcore.casn))
 
-let fixed_dbm = $fixed_dbm
-let pass_fixed_ok = $pass_fixed_ok
-* the fixed-level flags stand whatever the calibration gave, so a dead core reads as a FAIL
-print fixed_dbm tone_core_dbm pass_fixed_ok
+print tone_core_dbm
 if abs(tone_core_dbm + 30) le 0.5
   print det_step_mv det_settle_ns t_flag_ns pass_ok vds_peak_v
 else
   echo "the calibrated tone is more than 0.5 dB from -30 dBm at the core, so no row figure is printed"
+end
 end
 .endc
 

@@ -1,5 +1,8 @@
 SUNTAP self-test with the cascode bias removed after calibration
 
+* klu factors the matrix of the extracted core about 10 % faster; this deck runs no .noise, which klu breaks
+.option klu
+
 .include ../ip/suntap.spice
 .include board.spice
 
