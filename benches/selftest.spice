@@ -1,7 +1,7 @@
 SUNTAP self-test, healthy core, tone level calibrated in the deck
 
-* klu factors the matrix of the extracted core about 10 % faster; this deck runs no .noise, which klu breaks
-.option klu
+* the default sparse solver: klu, 10 % faster here, stopped the ff_cold 0.5 nH self-test with a time step too
+* small at 185 ns (doc/failures.rst)
 
 .include ../ip/suntap.spice
 .include board.spice
@@ -27,6 +27,8 @@ xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
 xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
 xload rfout atb pass fail vss board_load
+* ideal probe of the voltage across the ATB load, which returns to the chip's VSS (lib/detector.inc)
+eatbload atb_load 0 atb vss 1
 xtonepad tone vss board_tone
 xgnd vss board_vss
 
@@ -58,7 +60,7 @@ shold xdut.hold holdsrc holdctl 0 holdswitch
 
 .control
 set num_threads=1
-save v(supply) v(rfout) v(atb) v(pass) v(fail) v(test_en) v(xdut.inj_en) v(xdut.xcore.casn)
+save v(supply) v(rfout) v(atb) v(atb_load) v(pass) v(fail) v(test_en) v(xdut.inj_en) v(xdut.xcore.casn)
 let f0 = 1.5e9
 
 * first run at the tester's fixed level, which also calibrates the tone
@@ -160,7 +162,7 @@ let vds_peak_v = vecmax(v(rfout) - v(xdut.xcore.casn))
 
 print tone_core_dbm
 if abs(tone_core_dbm + 30) le 0.5
-  print det_step_mv det_settle_ns t_flag_ns pass_ok vds_peak_v
+  print det_step_mv det_settle_ns atb_ripple_mv t_flag_ns pass_ok vds_peak_v
 else
   echo "the calibrated tone is more than 0.5 dB from -30 dBm at the core, so no row figure is printed"
 end

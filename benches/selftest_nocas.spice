@@ -1,7 +1,7 @@
 SUNTAP self-test with the cascode bias removed after calibration
 
-* klu factors the matrix of the extracted core about 10 % faster; this deck runs no .noise, which klu breaks
-.option klu
+* the default sparse solver: klu, 10 % faster here, stopped the ff_cold 0.5 nH self-test with a time step too
+* small at 185 ns (doc/failures.rst)
 
 .include ../ip/suntap.spice
 .include board.spice
@@ -29,6 +29,8 @@ xdut rfin lsrc rfout tone test_en clk vref atb pass fail vdd vss suntap
 xrf rfport rfin lsrc vss board_rf
 xsupply supply vdd board_vdd
 xload rfout atb pass fail vss board_load
+* ideal probe of the voltage across the ATB load, which returns to the chip's VSS (lib/detector.inc)
+eatbload atb_load 0 atb vss 1
 xtonepad tone vss board_tone
 xgnd vss board_vss
 
@@ -63,7 +65,7 @@ shold xdut.hold holdsrc holdctl 0 holdswitch
 
 .control
 set num_threads=1
-save v(supply) v(rfin) v(rfout) v(atb) v(pass) v(fail) v(test_en) v(xdut.inj_en)
+save v(supply) v(rfin) v(rfout) v(atb) v(atb_load) v(pass) v(fail) v(test_en) v(xdut.inj_en)
 let f0 = 1.5e9
 
 * calibration on the healthy core at the tester's fixed level

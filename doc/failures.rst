@@ -79,6 +79,24 @@ Dead core reported as not measured
    calibration gives, and the calibrated generator level is bounded to 10 dB either side of the fixed -10 dBm, so
    that a dead core cannot ask for an unbounded tone.
 
+Sparse solver option stopped a self-test
+   With ``.option klu`` in both self-test decks, which took about 10 % off their time on the extracted core, the
+   ff_cold run at the 0.5 nH bond wire stopped in its first transient with "Timestep too small" at 185 ns, in a run
+   of ``.ci/run`` on a clean clone; the same run folder ran to its end without the option, with pass_fixed_ok = 1.
+   Both decks use ngspice's default solver again.
+
+Detector settling read the chip's ground bounce
+   ``make crossings`` found det_settle at the end of its 88 ns window at ff_hot_lv with the 1 nH bond wire and at
+   ss_hot_lowrc and ss_cold_lowrc, with the flags still reading PASS. In the ss_hot_lowrc 1 nH run folder, ATB
+   against the board's ground carried 8.0 mV peak to peak at 1.5 GHz after injection, against a 5 % band of
+   +-2.9 mV around a 58.4 mV step. The chip's VSS carried the same ripple (4.0 mV at 1.5 GHz, the RF current
+   through the 0.2 nH down-bonds), and ATB against the chip's VSS only 0.7 mV. The ATB load returns to the chip's
+   VSS, so the bench was reading the settling against a ground that moves with the signal. lib/detector.inc now
+   reads the voltage across the ATB load (an ideal probe from ATB to the chip's VSS in each self-test bench) and
+   prints the ripple against the board's ground as atb_ripple_mv. The crossing of fast devices, 85 C and 1.62 V is
+   kept as the project row det_settle_ff_hot_lv; the crossings with low resistors and capacitors cannot be reached
+   from a locked corner by temp and vdd, so they stay in ``make crossings`` (doc/crossings.rst).
+
 Board model
 -----------
 
@@ -297,7 +315,10 @@ Self-test too slow on the extracted core
    at tt still took 1,899 s and 1,945 s of CPU for its lbond 0.5 nH and 1 nH run folders (run by ngspice in the
    folders of ``signoff sim signoff/suntap.toml selftest --corner tt --samples 0``, which stops a run at its
    30 minute limit), against 77 s a folder on the schematic in the same run. That is 25 times the schematic's
-   time, far over the CI budget, and it stays open. On the same core the top bench took 115 s a folder against 5 s.
+   time, far over the CI budget. On the same core the top bench took 115 s a folder against 5 s. The benches now
+   take the same extraction with each device's fingers merged and each strap mesh reduced to one resistor a
+   terminal group (``make reduced``, scripts/reduce_extraction.py); ``signoff sim signoff/suntap.toml selftest
+   --corner ff_cold`` on it took 37.7 min of CPU for its 10 run folders, under 4 min a folder.
 
 S11 at the short bond wire on the extracted core
    The extraction adds about 70 fF at RFIN (28 fF to VSS, 24 fF to LSRC and 18 fF to casn, which the Miller effect

@@ -27,6 +27,19 @@ test settle-unsettled {a signal outside the band at the end gives the whole wind
     near [value_of [run_case meas_settle_unsettled.spice] settle] 90e-9 0.2e-9
 } -result 1
 
+# detector step on ATB across its load, with the chip's ground swinging against the board's
+test detector-known {a 100 mV falling step settles in 14.98 ns; the ground swing is ripple, not step} -body {
+    set result [run_case meas_detector.spice]
+    list [near [value_of $result det_base] 0.8 0.0005] [near [value_of $result det_final] 0.7 0.0005] \
+        [near [value_of $result det_step] 0.1 0.0005] [near [value_of $result det_settle] 14.98e-9 0.2e-9] \
+        [near [value_of $result atb_ripple_mv] 8.0 0.1]
+} -result {1 1 1 1 1}
+
+test detector-missing {without the atb_load probe the measurement fails} -body {
+    set result [run_case meas_detector_missing.spice]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists [dict get $result values] det_step]
+} -result {1 0}
+
 # first event after a time
 test first-after {the first pulse after the start time, and none after the last} -body {
     set result [run_case meas_first.spice]
