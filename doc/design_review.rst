@@ -62,8 +62,11 @@ that now covers it.
        -5.6 to -8.9 dB at the planned current.
      - breaks s11
      - The sizing script includes every shunt at RFIN, the injector is held to 70 fF, the cascode is twice M1's
-       width, and the real part is centred near 45 ohm, which takes 8 to 10 mA.
-     - ``make sizing`` (doc/sizing.txt); row s11 at 0.5 nH at ss_hot; row power at tt
+       width, and the real part is centred near 45 ohm, which takes 8 to 10 mA. The drawn core and injector add
+       more at RFIN than this budget (about 70 fF of extracted wiring, and the injector about 80 fF, case 16), and
+       the binding case moved to ss_cold at 0.5 nH (-10.9 dB on the extracted core with Lg at 12.6 nH).
+     - ``make sizing`` (doc/sizing.txt); row s11 at 0.5 nH at every corner; ``make lg-sweep``
+       (doc/lg_sweep.txt); row power at tt
    * - 8
      - The CPU estimate left out the planted faults, the drawn blocks' configurations and the calibration runs.
      - breaks CI on small machines
@@ -126,7 +129,9 @@ that now covers it.
      - The attenuation reached 22.6 dB at ff_cold and 22.7 dB at crossings with low capacitors, against the 23 dB
        ceiling, with the extracted plate capacitance still to add.
      - costs margin
-     - The series capacitor is 6 x 6 um, which centres the attenuation near 20 dB at tt.
+     - The series capacitor is 6 x 6 um, which centres the attenuation near 20 dB at tt. With its drawn plates
+       the off injector puts about 80 fF on RFIN (76 fF of MIM at tt and 3.7 fF between the plates), above the
+       70 fF that case 7 budgeted; S11 holds with Lg retuned on the extracted core.
      - row atten on the extracted injector at every corner; ``make crossings`` (doc/crossings.rst)
    * - 17
      - The failure notes gave a range for the comparator's systematic offset that runs at ss_cold fell outside.

@@ -1,0 +1,235 @@
+Crossings
+=========
+
+The locked corners pair slow devices with the low supply and high resistors and capacitors, and fast devices with
+the high supply and low ones. The specification's ranges (1.62 to 1.98 V, -40 to 85 C, each device and passive
+corner) also allow the crossings below. ``make crossings`` runs each block's shortest bench once at each of them,
+outside CI, from ``records/records.toml`` (which includes signoff/suntap.toml, so the benches, rows and drawn
+blocks are the CI run's): sp, noise, inj, startup, cmp_trip, cmp_offset (30 mismatch samples) and selftest. The
+raw output of every run is doc/crossings.txt, which ``make crossings`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_hv
+     - slow
+     - 1.98 V
+     - -40 C
+     - high
+   * - ss_hot_hv
+     - slow
+     - 1.98 V
+     - 85 C
+     - high
+   * - ff_cold_lv
+     - fast
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_lv
+     - fast
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_hv
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+   * - ss_hot_lowrc
+     - slow
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_cold_lowrc
+     - slow
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_cold_highrc
+     - fast
+     - 1.98 V
+     - -40 C
+     - high
+
+Results
+-------
+
+The run: ``make crossings`` on the commit that added this file, with the three drawn blocks extracted (lna_core
+reduced, as in every bench) and the other blocks from their schematics. The sp, noise, inj, startup, cmp_trip and
+cmp_offset runs were made once the Lg retune and the comparator's last change were in; the selftest runs were made
+again after the detector measurement changed (below). Each cell is the worst of the row at that crossing over both
+bond-wire ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_hv
+     - ss_hot_hv
+     - ff_cold_lv
+     - ff_hot_lv
+     - ff_hot_hv
+     - ss_hot_lowrc
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - s21 (at least 11 dB)
+     - 15.17
+     - 15.35
+     - 15.08
+     - 15.07
+     - 15.45
+     - 15.25
+     - 15.05
+     - 15.31
+   * - s11 (at most -10 dB)
+     - -11.40
+     - -11.45
+     - -12.21
+     - -12.52
+     - -13.36
+     - -13.08
+     - -13.16
+     - -10.72
+   * - k (above 1)
+     - 1.84
+     - 1.73
+     - 1.59
+     - 1.46
+     - 1.40
+     - 1.70
+     - 1.79
+     - 1.61
+   * - delta (below 1)
+     - 0.716
+     - 0.732
+     - 0.708
+     - 0.719
+     - 0.718
+     - 0.718
+     - 0.705
+     - 0.718
+   * - nf (at most 4 dB)
+     - 1.01
+     - 1.50
+     - 0.96
+     - 1.42
+     - 1.38
+     - 1.47
+     - 1.00
+     - 0.95
+   * - atten (17 to 23 dB)
+     - 19.61
+     - 19.72
+     - 21.93
+     - 22.06
+     - 22.02
+     - 22.08
+     - 21.98
+     - 19.56
+   * - startup (at most 5 us)
+     - 3.12
+     - 3.14
+     - 2.36
+     - 2.35
+     - 2.32
+     - 2.35
+     - 2.32
+     - 3.16
+   * - det_step (at least 30 mV)
+     - 135.4
+     - 108.7
+     - 106.8
+     - 66.3
+     - 86.9
+     - 58.4
+     - 70.2
+     - 218.7
+   * - det_settle (at most 50 ns)
+     - 24.9
+     - 26.9
+     - 17.6
+     - 18.9
+     - 17.6
+     - 20.1
+     - 19.4
+     - 24.3
+   * - seq_time (at most 500 ns)
+     - 326.5
+     - 326.4
+     - 326.6
+     - 326.5
+     - 326.3
+     - 326.9
+     - 327.3
+     - 326.3
+   * - pass, pass_fixed, pass_heavy_atb (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - m2_vds_peak (at most 1.98 V)
+     - 1.66
+     - 1.50
+     - 1.26
+     - 1.11
+     - 1.31
+     - 1.17
+     - 1.28
+     - 1.62
+   * - cmp_offset, sigma of 30 (at most 4 mV)
+     - 2.34
+     - 1.45
+     - 2.33
+     - 1.79
+     - 1.53
+     - 1.68
+     - 2.11
+     - 1.74
+   * - cmp_nor_overlap (0 ns)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every locked and project row is met at every crossing. The stretch row s11_tt (at most -15 dB at typical) misses
+at every crossing at the 0.5 nH bond wire, as it does at tt. The tightest figures are S11 at ff_cold_highrc
+(-10.72 dB against -10 dB), where fast devices meet high resistors and capacitors, and the attenuation at the
+low-capacitor crossings (22.1 dB against 23 dB). The supply current in normal operation (bench startup) is 7.3 to
+13.8 mA, the most at ff_hot_hv. At the fixed -10 dBm TONE level the core sees -29.6 to -32.1 dBm.
+
+Rows that run at a corner of their own (det_settle_ff_hot_lv, at ff_cold with 85 C and 1.62 V) were run by signoff
+at each crossing too, with that crossing's devices and passives at 85 C and 1.62 V; those runs are in
+doc/crossings.txt and are not crossings of their own.
+
+Misses and what was done
+------------------------
+
+The first selftest runs found det_settle at the end of its 88 ns window (87.9 ns against 50 ns) at ff_hot_lv with
+the 1 nH bond wire, at ss_hot_lowrc at both ends and at ss_cold_lowrc with 1 nH, while the flags read PASS. The
+cause was the bench, not the detector: it read ATB against the board's ground, and the chip's VSS moves against
+that ground by 4 mV at 1.5 GHz with the RF current in its 0.2 nH down-bonds, more than the 5 % band of the smallest
+steps (doc/failures.rst, "Detector settling read the chip's ground bounce"). The self-test benches now read the
+detector across the ATB load, which returns to the chip's VSS, and print the ripple against the board's ground as
+atb_ripple_mv: 6.8 to 10.5 mV peak to peak at the crossings with the 2 pF load. The table above is from the runs
+made after that change. The case with fast devices at 85 C and 1.62 V is kept as the project row
+det_settle_ff_hot_lv in signoff/suntap.toml (ff_cold with ``at`` on temp and vdd, 18.9 ns). The crossings with
+low resistors and capacitors cannot be reached from a locked corner through ``at``, which sets temperature,
+supply and bench parameters but not the kit's passive corner, so they stay in ``make crossings``.
+
+With 50 pF on ATB (pass_heavy_atb's runs) the detector does not settle within 88 ns at any crossing, and the
+ripple against the board's ground is 13 to 38 mV; the flags still read PASS, because the comparator takes detbuf.
+The settling figure is given for the 2 pF of the pin table only.
