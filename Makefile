@@ -24,7 +24,7 @@ build/cosim/seq_cosim.so: rtl/seq.sv rtl/seq_cosim.sv
 # drawn blocks, one magic script a cell, written to build/layout with their generated subcells
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || (cat $*.log && false)
 	test -f $@
