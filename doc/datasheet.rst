@@ -1,11 +1,15 @@
 SUNTAP datasheet
 ================
 
-SUNTAP is a 1.5 GHz inductively degenerated cascode LNA hard macro on SKY130 with a production self-test. Every
-figure below is from the CI run of ``signoff run signoff/suntap.toml`` on schematic netlists with estimated wire
-loads, at the four corners of the specification and both ends of the bond-wire range. Each table says where its
-figures come from: schematic, extracted layout or model. No block is drawn yet and the real-number model is not
-built yet, so every figure here is a schematic figure.
+SUNTAP is a 1.5 GHz inductively degenerated cascode LNA hard macro on SKY130 with a production self-test. The
+drawn core is the cascode (lna_core), its constant-gm bias (lna_bias) and the test-tone injector (tone_inj). Unless
+a table says otherwise, every figure below is from the CI run of ``signoff run signoff/suntap.toml`` (``.ci/run`` on
+a clean clone, verdict SIGNOFF OPEN with only the parts not built yet open) at the four corners of the
+specification and both ends of the bond-wire range, with the three drawn blocks simulated from their extracted
+layouts and the detector, baseline, comparator, decap, sequencer buffers and the lumped Ld from their schematics.
+These figures are marked "extracted". lna_core is simulated from its rc extraction with the fingers of each device
+merged and each strap mesh reduced to one resistor a terminal group (``make reduced``); the section on the
+extraction gives what that reduction moves. The real-number model is not built yet, so no figure comes from it.
 
 Operating conditions
 --------------------
@@ -39,15 +43,64 @@ Operating conditions
      - -40 C
      - low
 
-The application circuit is a 50 ohm source, a 22 pF DC block and an off-chip gate inductor of 14.2 nH (Q 30) into
-RFIN, a bond wire of 0.5 to 1.0 nH (Q 20) from LSRC to ground, VDD through a 1 nH bond wire, and the mixer's 200 fF
-on RFOUT. The same gate inductor serves every corner.
+The application circuit is a 50 ohm source, a 22 pF DC block and an off-chip gate inductor of 12.6 nH (Q 30) into
+RFIN, a bond wire of 0.5 to 1.0 nH (Q 20) from LSRC to ground, VDD through a 1 nH bond wire, VSS through down-bonds
+to the paddle of at most 0.2 nH (Q 20), and the mixer's 200 fF on RFOUT. The same gate inductor serves every corner.
+It was chosen once on the extracted core from a sweep of 12.2 to 14.2 nH (``make lg-sweep``, doc/lg_sweep.txt): at
+12.6 nH the worst S11 over the corners and bond-wire ends is -10.9 dB, against -10.8 dB at 12.2 and 13.0 nH and
+-9.5 dB at the 14.2 nH that served the schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Requirement
+   * - RFIN
+     - in
+     - 12.6 nH off-chip gate inductor and 22 pF DC block from the 50 ohm source
+   * - LSRC
+     - in/out
+     - bond wire of 0.5 to 1.0 nH to ground
+   * - RFOUT
+     - out
+     - mixer input of 200 fF; 50 ohm ports are AC-coupled for S-parameters
+   * - TONE
+     - in
+     - 1.5 GHz at -10 dBm from a 50 ohm generator, test mode only
+   * - TEST_EN, CLK
+     - in
+     - 100 MHz clock in test mode; TEST_EN low resets the sequencer
+   * - VREF
+     - in
+     - 0.175 V
+   * - ATB
+     - out
+     - 2 pF for the settling figure; the flags hold with 50 pF
+   * - PASS, FAIL
+     - out
+     - 1 pF tester inputs
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V through a 1 nH bond wire
+   * - VSS
+     - supply
+     - at most 0.2 nH to the board's ground (every row holds there); K stays above 1 up to 0.63 nH
+
+The largest VSS inductance (Q 20) at which K stays above 1 from 10 MHz to 10 GHz at both bond-wire ends is 0.69 nH
+at tt, 0.77 nH at ss_cold and 0.63 nH at ff_cold (``make vss-sweep``, doc/vss_sweep.txt, extracted). S11 at the
+short bond wire falls faster than K with more VSS inductance, so the pin needs 0.2 nH or less. The decap has 8 ohm
+of poly in series to damp its resonance with the VDD and VSS wires near 0.9 GHz, and the cascode gate is decoupled
+to VDD.
 
 Small-signal figures at 1.5 GHz
 -------------------------------
 
 S-parameters are taken with 50 ohm ports at the board side of the DC block and at RFOUT (AC-coupled), with the
-mixer load present (bench sp). K and abs(Delta) are the extremes over 10 MHz to 10 GHz. Schematic figures.
+mixer load present (bench sp). K and abs(Delta) are the extremes over 10 MHz to 10 GHz. Extracted.
 
 .. list-table::
    :header-rows: 1
@@ -59,76 +112,220 @@ mixer load present (bench sp). K and abs(Delta) are the extremes over 10 MHz to 
      - least K
      - greatest abs(Delta)
    * - tt, 0.5 nH
-     - 18.36
-     - -15.69
-     - 0.91
-     - 2.36
-     - 0.773
+     - 17.82
+     - -12.10
+     - 1.19
+     - 1.61
+     - 0.702
    * - tt, 1 nH
-     - 15.56
-     - -16.35
-     - 0.96
-     - 3.50
-     - 0.775
+     - 15.22
+     - -16.18
+     - 1.24
+     - 2.60
+     - 0.718
    * - ss_hot, 0.5 nH
-     - 18.17
-     - -14.19
-     - 1.16
-     - 2.63
-     - 0.776
+     - 17.53
+     - -11.10
+     - 1.49
+     - 1.78
+     - 0.710
    * - ss_hot, 1 nH
-     - 15.54
-     - -18.25
-     - 1.22
-     - 4.07
-     - 0.778
+     - 15.06
+     - -16.18
+     - 1.56
+     - 2.70
+     - 0.730
    * - ss_cold, 0.5 nH
-     - 17.02
-     - -12.06
-     - 0.81
-     - 3.06
-     - 0.770
+     - 17.26
+     - -10.93
+     - 1.00
+     - 1.89
+     - 0.699
    * - ss_cold, 1 nH
-     - 14.63
-     - -21.90
-     - 0.86
-     - 4.73
-     - 0.772
+     - 14.81
+     - -16.55
+     - 1.05
+     - 2.80
+     - 0.717
    * - ff_cold, 0.5 nH
-     - 18.52
-     - -17.62
-     - 0.67
-     - 2.25
-     - 0.766
+     - 18.29
+     - -13.03
+     - 0.89
+     - 1.53
+     - 0.694
    * - ff_cold, 1 nH
-     - 15.52
-     - -13.84
-     - 0.72
-     - 3.12
-     - 0.770
+     - 15.47
+     - -14.26
+     - 0.93
+     - 2.42
+     - 0.703
+
+S11 at typical misses the stretch figure of -15 dB at the short bond wire (-12.1 dB). The extraction adds about
+70 fF at RFIN and resistance in M1's body and M2's gate, which take 2 to 4 dB off S11 at 0.5 nH against the
+schematic.
 
 Every NF figure is a .noise estimate (bench noise), with the output port noiseless and the source taken at 290 K.
-It includes M1's gate resistance, which the schematic adds as a poly resistor because the kit's model leaves it
-out, the gate-bias resistor and the loss of Lg. ngspice has no periodic noise analysis, so the noise of the test
-circuits in their off state is included only as .noise sees it.
+It includes the gate resistance of M1 as the extraction gives it (5.8 ohm from RFIN to the 120 gates after
+reduction), the gate-bias resistor and the loss of Lg. The kit's nfet_01v8 carries no correlated induced gate
+noise. ngspice has no periodic noise analysis, so the noise of the test circuits in their off state is included only
+as .noise sees it.
 
 IIP3 (at least -12 dBm, from the model with the 50 ohm source and the mixer load) is not measured yet, because the
 model is not built.
 
-Power and start-up
-------------------
+Bias and power
+--------------
 
-Supply power in normal operation is 17.5 mW at tt (bench top, schematic). The core draws 9.3 mA and the bias
-0.44 mA. The test circuits draw no static current with TEST_EN low.
+Both nfets of the beta multiplier sit under cascodes, so their drains stay at one voltage over the corners and the
+supply, and its mirrors are lvt pfets. The table gives M1's transconductance and the macro's supply current in
+normal operation before this change (lna_bias of commit 2b3c44c) and after it, from operating points of the whole
+circuit (``make bias-record``, doc/bias.txt, schematic, because the probe of M1's gm needs the schematic device).
 
-The bias starts within 3.09 us of the end of a 100 ns supply ramp at every corner, and follows a 100 us ramp
-(bench startup, schematic). The whole-circuit transient gain from the incident wave to a 50 ohm load is 14.5 to
-18.4 dB over the corners (bench top, schematic).
+.. list-table::
+   :header-rows: 1
 
-Area
-----
+   * - Corner
+     - M1 gm before (mS)
+     - M1 gm after (mS)
+     - Supply current at 1.62 / 1.8 / 1.98 V before (mA)
+     - Supply current at 1.62 / 1.8 / 1.98 V after (mA)
+   * - tt
+     - 104.9
+     - 106.2
+     - 7.97 / 9.80 / 11.42
+     - 9.47 / 10.00 / 10.49
+   * - ss_hot
+     - 91.1
+     - 91.4
+     - 9.04 / 10.32 / 11.51
+     - 9.17 / 9.58 / 9.95
+   * - ss_cold
+     - 79.3
+     - 92.8
+     - 5.49 / 6.83 / 8.08
+     - 7.00 / 7.42 / 7.82
+   * - ff_cold
+     - 123.6
+     - 128.5
+     - 5.63 / 8.03 / 10.25
+     - 9.51 / 10.25 / 10.93
 
-Not drawn yet.
+M1's gm is given at each corner's own supply. Its spread that remains follows the reference resistor's corner
+(high at ss, low at ff), as a constant-gm bias does. The bias draws 0.52 mA at tt, against the 0.4 mA that the plan
+budgeted for it.
+
+Supply power in normal operation (bench top, extracted, at each corner's own supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power, 0.5 nH (mW)
+     - Power, 1 nH (mW)
+   * - tt
+     - 17.15
+     - 16.75
+   * - ss_hot
+     - 14.13
+     - 13.83
+   * - ss_cold
+     - 10.72
+     - 10.49
+   * - ff_cold
+     - 20.58
+     - 20.01
+
+The specification limits supply power at typical only: 16.9 mW at tt with the 0.75 nH bond wire, against 20 mW.
+The test circuits draw no static current with TEST_EN low.
+
+The bias starts within 3.18 us of the end of a 100 ns supply ramp at every corner, and follows a 100 us ramp
+(bench startup, extracted). The drawn bias alone starts within 0.06 us (bench bias_start of
+signoff/lna_bias.toml). The whole-circuit transient gain from the incident wave to a 50 ohm load is 14.7 to
+18.1 dB over the corners (bench top, extracted).
+
+Drawn blocks
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Layout
+     - Row on the block alone
+   * - lna_core
+     - 5,439
+     - M1 as one array of 120 fingers of 4 um and M2 as one array of 120 fingers of 8 um, each in its own guard
+       ring strapped in m1, 4 um m2 and m3 straps, gates contacted at both finger ends, four 20 um MIM plates
+     - core_s21, S21 of the drawn core with the bias from the bench
+   * - lna_bias
+     - 4,152
+     - beta-multiplier pair interdigitated with dummies, the six pfet mirrors in one interdigitated array of 28
+       fingers with a dummy at each end, straight resistors, a row of MIM capacitors
+     - bias_start, start-up of the drawn bias alone
+   * - tone_inj
+     - 181
+     - nfet and pfet rows on their rails, the 6 um series MIM beside them with its bottom plate on the switch side
+     - inj_z, series impedance of the switched injector
+
+The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/CELL.toml``, which also holds each block
+to zero DRC errors and an LVS match. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
+doc/layout_tone_inj.png (``make layout-png``).
+
+.. image:: layout_lna_core.png
+   :width: 40%
+
+.. image:: layout_lna_bias.png
+   :width: 40%
+
+.. image:: layout_tone_inj.png
+   :width: 30%
+
+Extraction of the core
+----------------------
+
+Magic's rc extraction of lna_core holds 240 fingers and about 3,900 strap resistors. A whole-circuit self-test
+transient on it took 1,900 s of CPU at tt against 77 s on the schematic, past the time that CI allows, so the
+benches take the same extraction with the fingers of each device merged (widths, junction areas and perimeters
+summed) and each net's resistor mesh replaced by one resistor from the net's main node to each group of terminals,
+equal to the group's mean terminal voltage under an equally shared current. Every extracted capacitor is kept on
+its net. ``make reduction-check`` (doc/reduction_check.txt) compares the two: sp at every corner, noise and top at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bond wire
+     - S11, full rc (dB)
+     - S11, reduced (dB)
+     - least K, full rc
+     - least K, reduced
+   * - tt, 0.5 nH
+     - -11.47
+     - -12.10
+     - 1.53
+     - 1.61
+   * - ss_hot, 0.5 nH
+     - -10.46
+     - -11.10
+     - 1.69
+     - 1.78
+   * - ss_cold, 0.5 nH
+     - -10.29
+     - -10.93
+     - 1.82
+     - 1.89
+   * - ff_cold, 0.5 nH
+     - -12.38
+     - -13.03
+     - 1.44
+     - 1.53
+
+The reduction reads S11 about 0.6 dB better at the short bond wire, K up to 0.73 higher at the long one (2.80
+against 2.07 at ss_cold, 1 nH), and S21 up to 0.24 dB lower. On the full rc extraction every locked S-parameter
+row still holds: S11 -10.29 dB at worst (ss_cold, 0.5 nH), K 1.44 at least (ff_cold, 0.5 nH), abs(Delta) 0.769 at
+most (ss_hot, 1 nH), S21 14.83 dB at least (ss_cold, 1 nH). At tt the noise figure moves by 0.03 dB and the power
+by 0.03 mW. The figures in the tables above are from the reduced extraction, as signoff judges them.
 
 Test mode
 ---------
@@ -146,34 +343,70 @@ The cycle table is in the README.
      - Bench
    * - Tone attenuation, RF-port over TONE-port transfer to RFOUT
      - 17 to 23 dB
-     - 20.1 (ss_cold) to 22.6 dB (ff_cold)
+     - 19.7 (ss_cold) to 21.9 dB (ff_cold), 20.8 dB at tt
      - inj
    * - Detector step on ATB, -30 dBm at the core input, healthy core
      - at least 30 mV
-     - 78.8 to 194 mV
+     - 88.6 to 228 mV
      - selftest
    * - Detector step on ATB, cascode bias removed
      - at most 5 mV
-     - 0.010 to 0.033 mV
+     - 0.013 to 0.055 mV
      - selftest_nocas
-   * - Detector settling on ATB within 5 %, 2 pF load
+   * - Detector settling on ATB within 5 %, 2 pF load, across the load
      - at most 50 ns
-     - 16.3 to 27.6 ns
+     - 16.2 to 28.2 ns
+     - selftest
+   * - Ripple on ATB against the board's ground after injection, 2 pF load
+     - none
+     - 7.0 to 10.4 mV peak to peak
      - selftest
    * - TEST_EN to a latched flag
      - at most 500 ns
      - 326 to 327 ns
      - selftest
-   * - Comparator offset sigma, 30 samples at tt
-     - at most 4 mV
-     - 1.86 mV
-     - cmp_offset
    * - Peak drain-source voltage of the cascode device in test mode
      - at most 1.98 V
-     - 1.16 to 1.58 V
+     - 1.19 to 1.54 V
      - selftest
 
 The flags read PASS with the core healthy and FAIL with the cascode bias removed at every corner and in five
 mismatch samples at tt, both with the tone calibrated to -30 dBm at the core and at the fixed -10 dBm. At that
-fixed level the core sees -30.1 to -32.4 dBm. A 50 pF load on ATB does not change the flags, because ATB has a
-follower of its own; the settling figure holds for 2 pF. Schematic figures.
+fixed level the core sees -29.7 to -31.9 dBm. A 50 pF load on ATB does not change the flags, because ATB has a
+follower of its own; the settling figure holds for 2 pF. The self-test benches print the fixed-level flags whatever
+the calibration gives, so a core that does not amplify reads as FAIL (the planted fault tests/faults/dead_core.patch
+prints pass_fixed_ok = 0). Extracted.
+
+The detector's step and settling are read across the ATB load, from ATB to the chip's VSS where the load returns.
+Against the board's ground ATB also carries the chip's ground bounce at 1.5 GHz, the RF current in the VSS
+down-bonds, which a DC reading of ATB does not see. The detector settles within 18.9 ns at fast devices, 85 C and
+1.62 V (project row det_settle_ff_hot_lv), and every row holds at the crossings of the specification's ranges
+(``make crossings``, doc/crossings.rst).
+
+The attenuation was centred near 20 dB with the schematic's gate inductor. Retuning Lg to 12.6 nH lowers the
+magnitude of the RF source path at 1.5 GHz and moves it to 20.8 dB at tt.
+
+Comparator
+----------
+
+The StrongARM comparator's offset over 30 mismatch samples (bench cmp_offset, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+   * - tt
+     - 1.47
+     - 1.52
+   * - ss_cold
+     - 3.55
+     - 2.08
+
+The specification holds the sigma to 4 mV. Most of the mean is an artefact of the bench's clocking, whose 16 ns low
+phase does not let the kickback on the sampled input settle. With the sequencer's own spacing of 100 ns, the
+systematic offset found at the trip point by bisection (bench cmp_trip, no mismatch) is -0.09 mV at tt, -0.03 mV at
+ss_hot, -0.16 mV at ss_cold and +0.09 mV at ff_cold. With the input held within 0.2 mV of that trip point, the two
+inputs of the SR latch are never high together at any corner (row cmp_nor_overlap, 0 ns), and a decision at 3 mV of
+overdrive takes 1.1 to 3.0 ns.

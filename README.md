@@ -8,11 +8,11 @@ against a threshold that sits 17.5 mV below the detector's own tracked baseline,
 tone level, a clock, a reference and two flag inputs.
 
 ```
-                                   VDD (1 nH bond wire)     decap 25 pF
+                                   VDD (1 nH bond wire)     decap 25 pF + 8 ohm
                                     |
                                   ind_ld (10.5 nH, Q 8)
                                     |
- RF port -- 22 pF -- Lg 14.2 nH -- RFIN ---- lna_core (M1 480 um, M2 960 um) ---- RFOUT -- mixer 200 fF
+ RF port -- 22 pF -- Lg 12.6 nH -- RFIN ---- lna_core (M1 480 um, M2 960 um) ---- RFOUT -- mixer 200 fF
                                     |          |      |                            |
  TONE (-10 dBm) -- tone_inj --------+        LSRC   vbg, vcas <-- lna_bias        pdet --- ATB
                                                |                     |  vbd         |
@@ -23,60 +23,74 @@ tone level, a clock, a reference and two flag inputs.
                                                    sarm (inp = hold, inn = detbuf) -+
                                                     | comp
                                CLK, TEST_EN ----- seq (SystemVerilog) ---- PASS, FAIL
+
+ VSS: down-bonds to the paddle, at most 0.2 nH.  Drawn in Magic: lna_core, lna_bias, tone_inj.
 ```
 
 ## Results
 
 Every figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold and both bond-wire ends (0.5 and
-1 nH), from the CI run of `signoff run signoff/suntap.toml` (verdict SIGNOFF OPEN) on schematic netlists with
-estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not
-built yet. The whole table, with every locked and project row, is in [spec/table.md](spec/table.md).
+1 nH), from the CI run of `signoff run signoff/suntap.toml` (verdict SIGNOFF OPEN, with only the parts not built
+yet open). "Extracted" means that the three drawn blocks, lna_core (its rc extraction with merged fingers and
+reduced straps), lna_bias and tone_inj, are simulated from their extracted layouts, and the detector, baseline,
+comparator, decap, Ld and the sequencer's buffers from their schematics; signoff's own table calls such a figure
+"met on the schematic" because some blocks in the bench are not drawn. The comparator's rows come from a bench that
+holds the comparator alone, a schematic. The model is not built yet. The whole table, with every locked and project
+row, is in [spec/table.md](spec/table.md).
 
 | Figure | Limit | Worst | Where | Bench | From |
 |---|---|---|---|---|---|
-| S21 at 1.5 GHz | at least 11 dB | 14.6 dB | ss_cold, 1 nH | sp | schematic |
-| S11 at 1.5 GHz | at most -10 dB | -12.1 dB | ss_cold, 0.5 nH | sp | schematic |
-| NF at 1.5 GHz (.noise estimate) | at most 4.0 dB | 1.22 dB | ss_hot, 1 nH | noise | schematic |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 2.25 | ff_cold, 0.5 nH | sp | schematic |
-| abs(Delta), 10 MHz to 10 GHz | below 1 | 0.778 | ss_hot, 1 nH | sp | schematic |
-| Supply power, typical | at most 20 mW | 17.5 mW | tt | top | schematic |
-| Whole-circuit transient gain | at least 11 dB | 14.5 dB | ss_cold, 1 nH | top | schematic |
-| Bias start-up after the supply ramp | at most 5 us | 3.09 us | ss_hot, 100 ns ramp | startup | schematic |
-| Tone attenuation | 17 to 23 dB | 20.1 to 22.6 dB | ff_cold | inj | schematic |
-| Detector step, -30 dBm at the core, healthy | at least 30 mV | 78.8 mV | ss_hot, 1 nH | selftest | schematic |
-| Detector step, cascode bias removed | at most 5 mV | 0.033 mV | ff_cold, 0.5 nH | selftest_nocas | schematic |
-| Detector settling on ATB (2 pF) | at most 50 ns | 27.6 ns | ss_hot, 1 nH | selftest | schematic |
-| Flags read PASS, healthy core, and FAIL, cascode bias removed | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | schematic |
-| Flags at the fixed -10 dBm TONE level | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | schematic |
-| TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 1 nH | selftest | schematic |
-| Comparator offset sigma, untrimmed | at most 4 mV | 1.86 mV | tt, 30 samples | cmp_offset | schematic |
+| S21 at 1.5 GHz | at least 11 dB | 14.8 dB | ss_cold, 1 nH | sp | extracted |
+| S11 at 1.5 GHz | at most -10 dB | -10.9 dB | ss_cold, 0.5 nH | sp | extracted |
+| NF at 1.5 GHz (.noise estimate) | at most 4.0 dB | 1.56 dB | ss_hot, 1 nH | noise | extracted |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.53 | ff_cold, 0.5 nH | sp | extracted |
+| abs(Delta), 10 MHz to 10 GHz | below 1 | 0.730 | ss_hot, 1 nH | sp | extracted |
+| Supply power, typical | at most 20 mW | 16.9 mW | tt | top | extracted |
+| Whole-circuit transient gain | at least 11 dB | 14.7 dB | ss_cold, 1 nH | top | extracted |
+| Bias start-up after the supply ramp | at most 5 us | 3.18 us | ss_hot, 100 ns ramp | startup | extracted |
+| Tone attenuation | 17 to 23 dB | 19.7 to 21.9 dB | ss_cold, ff_cold | inj | extracted |
+| Detector step, -30 dBm at the core, healthy | at least 30 mV | 88.6 mV | ss_hot, 1 nH | selftest | extracted |
+| Detector step, cascode bias removed | at most 5 mV | 0.055 mV | ff_cold, 0.5 nH | selftest_nocas | extracted |
+| Detector settling on ATB (2 pF) | at most 50 ns | 28.2 ns | ss_hot, 1 nH | selftest | extracted |
+| Flags read PASS, healthy core, and FAIL, cascode bias removed | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | extracted |
+| Flags at the fixed -10 dBm TONE level | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | extracted |
+| TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 0.5 nH | selftest | extracted |
+| Comparator offset sigma, untrimmed | at most 4 mV | 1.52 mV (mean 1.47 mV) | tt, 30 samples | cmp_offset | schematic |
 | IIP3 | at least -12 dBm | not measured | | model (not built) | model |
 | Model S21 against the transistors | within 1 dB | not measured | | model (not built) | model |
-| NF at typical (stretch) | at most 3.0 dB | 0.96 dB | tt, 1 nH | noise | schematic |
-| S11 at typical (stretch) | at most -15 dB | -15.7 dB | tt, 0.5 nH | sp | schematic |
+| NF at typical (stretch) | at most 3.0 dB | 1.24 dB | tt, 1 nH | noise | extracted |
+| S11 at typical (stretch) | at most -15 dB | -12.1 dB (missed) | tt, 0.5 nH | sp | extracted |
 
 The noise figures come from ngspice's .noise with the source taken at 290 K, and are estimates: the kit's
-nfet_01v8 model has no gate resistance of its own (the schematic adds it as a poly resistor), and ngspice has no
-periodic noise analysis.
+nfet_01v8 model carries no induced gate noise, and ngspice has no periodic noise analysis. M1's gate resistance
+comes from the extraction of its fingers.
 
-The CI run of `signoff run signoff/suntap.toml` took 294 s on 8 cores, and the whole of `.ci/run` 346 s. Each
-whole-circuit self-test transient takes well under 150 s of CPU at tt: `signoff sim` of selftest alone (two
-420 ns transients) took 51 s of CPU, and of selftest_nocas (a 420 ns and an 860 ns transient) 74 s.
+The drawn blocks each end SIGNOFF PASS on their own configuration (zero DRC errors, LVS match, and one row on the
+block alone): lna_core 5,439 um², lna_bias 4,152 um², tone_inj 181 um².
+
+The detector figures are read across the ATB load, which returns to the chip's VSS; against the board's ground ATB
+also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (doc/datasheet.rst). The project's
+own rows, the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) and the records behind
+the VSS pin, the Lg value and the bias are described in the datasheet.
+
+`.ci/run` on a clean clone with an empty HOME took 1,519 s on 8 cores (its log's last line, "CI took 1519 s"), of
+which `signoff run signoff/suntap.toml` took 1,395 s and the three drawn blocks' configurations 11 to 20 s each.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | in | gate of the input device, through the off-chip Lg of 14.2 nH (Q 30) and a 22 pF DC block from the 50 ohm source |
+| RFIN | in | gate of the input device, through the off-chip Lg of 12.6 nH (Q 30), one value for every corner, and a 22 pF DC block from the 50 ohm source |
 | LSRC | in/out | source of the input device, to ground through the bond wire (0.5 to 1.0 nH, Q 20) |
 | RFOUT | out | cascode drain with the on-chip Ld, drives the 200 fF mixer input |
 | TONE | in | test-tone pad, 1.5 GHz at -10 dBm from a 50 ohm generator, in test mode only |
 | TEST_EN | in | test mode when high; low resets the sequencer and turns the test circuits off |
 | CLK | in | 100 MHz test clock, needed only in test mode |
 | VREF | in | threshold reference, 0.175 V; the threshold is VREF/10 |
-| ATB | out | buffered detector output in test mode, high impedance otherwise; 2 pF for the settling figure, and the flags do not depend on its load (checked with 50 pF) |
+| ATB | out | buffered detector output in test mode, high impedance otherwise; 2 pF to VSS for the settling figure, and the flags do not depend on its load (checked with 50 pF) |
 | PASS, FAIL | out | both low until a test ends; then exactly one is high until TEST_EN falls |
-| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| VDD | supply | 1.62 to 1.98 V through a 1 nH bond wire, -40 to 85 C |
+| VSS | supply | down-bonds to the paddle of at most 0.2 nH (Q 20); every row holds there, and K stays above 1 up to 0.63 nH (`make vss-sweep`, doc/vss_sweep.txt) |
 
 ## Self-test
 
@@ -99,18 +113,28 @@ tester applies. More detail is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Building and testing
 
-`make` builds the co-simulated sequencer and the sizing report, and runs the main job, the whole circuit in normal
-operation at the typical corner. `make test` runs the project's own tests and then `signoff run`, whole, on each
-configuration in `signoff/`; `.ci/run` installs what is missing and calls it.
+`make` builds the co-simulated sequencer, draws the three drawn blocks with Magic (`build/layout/CELL.mag`),
+extracts the core and reduces its extraction (`build/reduced/lna_core.spice`), writes the sizing report, and runs
+the main job: the whole circuit in normal operation at the typical corner, on the extracted blocks. `make test`
+runs the project's own tests and then `signoff run`, whole, on each configuration in `signoff/`: lna_core,
+lna_bias and tone_inj (each drawn block alone) and suntap (the whole macro). `.ci/run` installs what is missing
+(Debian's Tcl, make, g++ and Python 3, and numpy from PyPI for the reduction of the extracted core) and calls it.
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges every locked row and
-planted fault), ngspice 45 with XSPICE d_cosim, Verilator (through ngspice's vlnggen script), the SKY130 kit in
-`$PDK_ROOT/sky130A`, Python 3.11 and Tcl with tcltest. Only a run that ends in SIGNOFF PASS is signed off. The
-current verdict is SIGNOFF OPEN: every item that is not met yet stands in `signoff/pending` with its reason.
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges every locked row, the
+drawn blocks' DRC, LVS and extraction, and the planted faults), ngspice 45 with XSPICE d_cosim, Verilator (through
+ngspice's vlnggen script), Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 and Tcl with tcltest. Only a
+run whose last line is SIGNOFF PASS is signed off. lna_core, lna_bias and tone_inj end SIGNOFF PASS; suntap ends
+SIGNOFF OPEN, because the items in `signoff/pending` (the real-number model, the sequencer's own bench and flow,
+and their faults) are not built yet.
 
-Other targets: `make sizing` (doc/sizing.txt), `make nf-width` (the width sweep, doc/nf_width.txt), `make
-review-hold` (the self-test with the hold node forced to 0 V and to VDD before the test), `make table` (copies the
-last whole run's table to spec/table.md).
+Other targets, each a record outside CI with its output in doc/: `make vss-sweep` (largest VSS inductance for K
+above 1, doc/vss_sweep.txt), `make lg-sweep` (S-parameters for five values of Lg, doc/lg_sweep.txt), `make
+bias-record` (M1's gm and the supply current across the supply, doc/bias.txt), `make crossings` (each block's
+shortest bench at the crossings of the specification's ranges, doc/crossings.txt and doc/crossings.rst), `make
+reduction-check` (the reduced against the full rc extraction of the core at tt, doc/reduction_check.txt), `make
+layout-png` (the layout pictures), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
+review-hold` (the self-test with the hold node forced to 0 V and to VDD before the test) and `make table` (copies
+the last whole run's table to spec/table.md).
 
 The sequencer is co-simulated with Verilator rather than Icarus Verilog, because Icarus's libvvp runs only once in
 an ngspice process and the self-test benches need a calibration run and a test run in one deck.
@@ -122,8 +146,10 @@ an ngspice process and the self-test benches need a calibration run and a test r
 | ip/ | one SPICE subcircuit a block, and the top level suntap.spice |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
 | benches/ | ngspice testbenches, the board models and the measurement code in lib/ |
-| scripts/ | the sizing script |
+| layout/ | one Magic Tcl script a drawn block |
+| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep and the layout pictures |
+| records/ | the configuration of the records made outside CI (bias, crossings) |
 | signoff/ | the configuration, the locked rows and the list of open items |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | datasheet, design review, design failures, sizing reports |
+| doc/ | datasheet, design review, design failures, crossings, the records and the layout pictures |
 | spec/ | the specification table of the last whole run |
