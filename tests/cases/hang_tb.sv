@@ -1,0 +1,6 @@
+// never calls $finish, for the bench's time-out
+module hang_tb;
+
+  initial forever #1;
+
+endmodule
