@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png main unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png main seq-sim unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -113,6 +113,10 @@ build/crossings/%.txt: build/cosim/seq_cosim.so $(LAYOUT_CELLS:%=build/layout/%.
 # the main job: whole circuit in normal operation at one corner
 main: cosim layout reduced
 	$(SIGNOFF) sim signoff/suntap.toml top --corner $(CORNER) --out build/main
+
+# the sequencer's Icarus bench around the model and its reset test, outside signoff
+seq-sim:
+	tclsh benches/seq_sim.tcl
 
 unit: cosim
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -111,6 +111,35 @@ at the RF port does. The self-test benches calibrate the generator to that level
 print a figure when the result is more than 0.5 dB off, and they also run the sequence at the fixed -10 dBm that a
 tester applies. More detail is in [doc/datasheet.rst](doc/datasheet.rst).
 
+### Sequencer bench
+
+The seq_sim bench (`benches/seq_sim.tcl`, also `make seq-sim`) runs two Icarus testbenches on rtl/seq.sv and the
+real-number model, and prints `failures` and `unknown_outputs`, the figures of the seq_bench and seq_reset rows.
+The self-checking bench (`benches/seq/seq_tb.sv`) clocks the model at 100 MHz with VREF at 0.175 V, RFIN idle and
+the tone at the TONE pad at the level that gives -30 dBm at the core input. It runs these tests in turn:
+
+| Test | Condition | Expected |
+|---|---|---|
+| healthy | model as built | PASS |
+| repeat | straight after the healthy test, hold node and comparator as it left them | PASS |
+| cascode_off | `cascode_on` forced low | FAIL |
+| comp_high | comparator output forced high | FAIL |
+| comp_low | comparator output forced low | FAIL |
+| abort | TEST_EN dropped after clock edge 26 | both flags low, and low until past the verdict |
+| after_abort | a new test after the abort | PASS |
+
+Clock edges are numbered from 0 at the first rising edge after TEST_EN rises, and the flags must latch at edge 32. In every test
+a miss is counted when a flag is high before the verdict, when the flags are not exactly one high from the verdict
+until TEST_EN falls, when the flag is not the expected one, when it latches later than 500 ns after TEST_EN, and
+when a flag is high after TEST_EN falls. Each miss is named on stderr.
+
+The reset test (`benches/seq/reset_tb.sv`) starts clk, test_en and comp as 1'bx, drives TEST_EN low, and counts
+every output bit of the sequencer (inj_en, sample, cmp_clk, det_en, pass, fail) and of the model (pass, fail) that
+is X or Z, first with the clock still unknown and then after 10 clock cycles. The bench exits non-zero, and gives
+no figure, when iverilog or vvp fails, when vvp runs longer than 300 s, or when a summary line is missing or does
+not parse. The planted fault `tests/faults/seq_verdict_early.patch` latches the flags one cycle early and must
+fail seq_bench.
+
 ## Building and testing
 
 `make` builds the co-simulated sequencer, draws the three drawn blocks with Magic (`build/layout/CELL.mag`),
@@ -122,7 +151,7 @@ lna_bias and tone_inj (each drawn block alone) and suntap (the whole macro). `.c
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which judges every locked row, the
 drawn blocks' DRC, LVS and extraction, and the planted faults), ngspice 45 with XSPICE d_cosim, Verilator (through
-ngspice's vlnggen script), Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 and Tcl with tcltest. Only a
+ngspice's vlnggen script), Icarus Verilog 13, Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 and Tcl with tcltest. Only a
 run whose last line is SIGNOFF PASS is signed off. lna_core, lna_bias and tone_inj end SIGNOFF PASS; suntap ends
 SIGNOFF OPEN, because the items in `signoff/pending` (the real-number model, the sequencer's own bench and flow,
 and their faults) are not built yet.
