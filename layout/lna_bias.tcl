@@ -43,9 +43,10 @@ set nstart [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 n
 set parray [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 28 viagt 100]
 set pdet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2.2 l 1 nf 1 viagt 100]
 set pstart [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8 nf 1 viagt 100]
-set rref [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 3.4 guard 0]
-set rc3 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 10 guard 0]
-set rcas [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 27 guard 0]
+set resistor_length [dict create rref 3.4 rc3 10 rcas 27]
+set rref [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l [dict get $resistor_length rref] guard 0]
+set rc3 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l [dict get $resistor_length rc3] guard 0]
+set rcas [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l [dict get $resistor_length rcas] guard 0]
 set cap22 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 set cap20 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 load lna_bias
@@ -237,8 +238,9 @@ rect m1 [expr {$xstart2 - 4.69}] [expr {$ypmos + 3.215}] 58.0 [expr {$ypmos + 3.
 
 # resistors lie straight along x in a band under the nmos row, signal ends on the right
 set xright 65.8
-set resistors [list $rcas ncas 27 23.8 64.1 $rc3 nc3 10 25.2 64.7 $rref nref 3.4 26.8 65.3]
-foreach {cell net length y xtap} $resistors {
+set resistors [list $rcas ncas 23.8 64.1 $rc3 nc3 25.2 64.7 $rref nref 26.8 65.3]
+foreach {cell net y xtap} $resistors {
+    set length [dict get $resistor_length [string map {n r} $net]]
     set xc [expr {$xright - $length / 2.0 - 2.05}]
     place $cell x[string map {n r} $net] $xc $y 90
     set xleft [expr {$xc - $length / 2.0 - 1.0}]
