@@ -7,6 +7,8 @@ source [file join $root benches model lib.tcl]
 # available power of the sweep in dBm, and the compression beyond which a point is left out of the fit
 set levels {-36 -32 -28 -24 -20 -16}
 set compression_limit 0.1
+set least_points 5
+set extension_db 12
 
 # each level settles for 6 ns, within 1e-5 of its amplitude at 27 ns, then the amplitude is taken over 12 periods
 set tran_stop 14n
@@ -93,9 +95,14 @@ proc run_ngspice {deck} {
 }
 
 # transistors
-set application [string map [list __LEVELS__ $levels __TSTOP__ $tran_stop __FROM__ $window_from \
-    __PERIODS__ $window_periods] [read_file [file join $root benches model app.spice]]]
-set measured [run_ngspice [write_deck application $application]]
+proc application_deck {name levels} {
+    global root tran_stop window_from window_periods
+    set text [string map [list __LEVELS__ $levels __TSTOP__ $tran_stop __FROM__ $window_from \
+        __PERIODS__ $window_periods] [read_file [file join $root benches model app.spice]]]
+    return [write_deck $name $text]
+}
+
+set measured [run_ngspice [application_deck application $levels]]
 set ports [run_ngspice [write_deck ports [read_file [file join $root benches model sp.spice]]]]
 
 set small [dict merge [dict get $measured small] [dict get $ports small]]
@@ -110,6 +117,19 @@ foreach {name count} {gain 2 zout 2 nf 1 s21 2} {
 set sweep [dict get $measured sweep]
 if {[llength $sweep] != [llength $levels]} {
     fail "the power sweep gave [llength $sweep] points of [llength $levels]"
+}
+
+# a part that compresses early gets the sweep again lower down, so that the fit keeps enough weak points
+set shift 0
+while {[llength [weak_points $sweep $compression_limit]] < $least_points && $shift > -2 * $extension_db} {
+    incr shift -$extension_db
+    set lower {}
+    foreach level $levels { lappend lower [expr {$level + $shift}] }
+    set more [dict get [run_ngspice [application_deck application[expr {-$shift}]db $lower]] sweep]
+    if {[llength $more] != [llength $lower]} {
+        fail "the power sweep gave [llength $more] points of [llength $lower]"
+    }
+    lappend sweep {*}$more
 }
 
 set weak [weak_points $sweep $compression_limit]
