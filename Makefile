@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png main unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png main unit signoff test table review-hold seq-flow clean
 
 all: cosim layout reduced sizing main
 
@@ -136,6 +136,10 @@ table:
 	  echo "blocks lna_core, lna_bias and tone_inj are their extracted layouts, so those figures are extracted; the"; \
 	  echo "comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. The model is not built yet."; \
 	  echo; cat build/signoff/suntap/spec/table.md; } > spec/table.md
+
+# the sequencer through the stock flow, as signoff's seq_flow bench runs it
+seq-flow:
+	tclsh benches/seq_flow.tcl
 
 # design-review case 1: the first test after power-up with the hold node at 0 V and at VDD
 review-hold: cosim
