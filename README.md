@@ -134,7 +134,8 @@ shortest bench at the crossings of the specification's ranges, doc/crossings.txt
 reduction-check` (the reduced against the full rc extraction of the core at tt, doc/reduction_check.txt), `make
 layout-png` (the layout pictures), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
 review-hold` (the self-test with the hold node forced to 0 V and to VDD before the test) and `make table` (copies
-the last whole run's table to spec/table.md).
+the last whole run's table to spec/table.md). `make seq-flow` runs the sequencer through the stock OpenROAD flow
+(flow/seq, platform sky130hd, slow and fast Liberty corners) as the seq_flow bench does, into build/seq_flow.
 
 The sequencer is co-simulated with Verilator rather than Icarus Verilog, because Icarus's libvvp runs only once in
 an ngspice process and the self-test benches need a calibration run and a test run in one deck.
@@ -145,6 +146,7 @@ an ngspice process and the self-test benches need a calibration run and a test r
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level suntap.spice |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, the board models and the measurement code in lib/ |
 | layout/ | one Magic Tcl script a drawn block |
 | scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep and the layout pictures |
