@@ -1,0 +1,12 @@
+* the spot plot is an ac run, so it holds no s-parameter: must fail
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+r1 p1 p2 25
+.control
+ac lin 1 1.5g 1.5g
+set spot_plot = $curplot
+sp dec 10 10meg 10g
+set sweep_plot = $curplot
+.include ../../benches/lib/sp_curves.inc
+.endc
+.end
