@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png main unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots main unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -58,6 +58,25 @@ layout-png: layout
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell > build/layout/$$cell.extract.log 2>&1 || { cat build/layout/$$cell.extract.log; exit 1; }; \
 	  $(PYTHON_EXE) scripts/layout_png.py build/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
+
+# matplotlib for the datasheet curves, from PyPI into a venv of the build when the system python lacks it
+PLOT_PYTHON := build/venv/bin/python
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv --system-site-packages build/venv
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || $(PLOT_PYTHON) -m pip install --quiet matplotlib
+
+# s-parameter and noise sweeps at every corner with the 0.75 nh bond wire and at tt with both ends, on the
+# drawn blocks' extractions, then the curves and the spot figures at 1.5 ghz
+CURVE_RUNS := tt:0.75n ss_hot:0.75n ss_cold:0.75n ff_cold:0.75n tt:0.5n tt:1n
+plots: cosim layout reduced $(PLOT_PYTHON)
+	rm -rf build/records/curves
+	for run in $(CURVE_RUNS); do corner=$${run%%:*}; lbond=$${run##*:}; \
+	  for bench in sp_sweep noise_sweep; do \
+	    $(SIGNOFF) sim records/records.toml $$bench --corner $$corner --at lbond=$$lbond \
+	      --out build/records/curves/$$bench/$${corner}_$$lbond > build/records/$$bench.$${corner}_$$lbond.log 2>&1 \
+	      || { cat build/records/$$bench.$${corner}_$$lbond.log; exit 1; }; \
+	  done; done
+	$(PLOT_PYTHON) scripts/datasheet_plots.py build/records/curves doc
 
 sizing: doc/sizing.txt
 
