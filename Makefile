@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots main unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots nf-induced main unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -77,6 +77,17 @@ plots: cosim layout reduced $(PLOT_PYTHON)
 	      || { cat build/records/$$bench.$${corner}_$$lbond.log; exit 1; }; \
 	  done; done
 	$(PLOT_PYTHON) scripts/datasheet_plots.py build/records/curves doc
+
+# m1's induced gate noise added to the .noise figure at tt, both bond-wire ends, on the drawn blocks' extractions
+nf-induced: cosim layout reduced
+	rm -rf build/records/nf_induced
+	mkdir -p build/records/nf_induced
+	for lbond in 0.5n 1n; do \
+	  $(SIGNOFF) sim records/records.toml nf_induced --corner tt --at lbond=$$lbond \
+	    --out build/records/nf_induced/$$lbond > build/records/nf_induced/$$lbond.log 2>&1 \
+	    || { cat build/records/nf_induced/$$lbond.log; exit 1; }; \
+	done
+	$(PYTHON) scripts/nf_induced.py build/records/nf_induced doc/nf_induced.txt
 
 sizing: doc/sizing.txt
 
