@@ -170,8 +170,59 @@ reduction), the gate-bias resistor and the loss of Lg. The kit's nfet_01v8 carri
 noise. ngspice has no periodic noise analysis, so the noise of the test circuits in their off state is included only
 as .noise sees it.
 
+The kit's model leaves out induced gate noise, so its effect was estimated at tt (``make nf-induced``,
+doc/nf_induced.txt, extracted). M1's own drain noise and the transfers from unit currents between its gate, drain
+and source to the output were taken from .noise and AC runs of the same deck, and van der Ziel's gate noise was
+added with delta = 2 gamma and a correlation of 0.395j. gamma comes out at 1.75 from the drain conductance of a
+copy of M1 at zero drain voltage, and Cgs is the model's intrinsic 264 fF. The estimate raises NF at 1.5 GHz from
+1.19 to 1.22 dB at the 0.5 nH bond wire and from 1.24 to 1.27 dB at 1 nH. The correlation takes back about half
+of the gate noise alone. Counting the 118 fF of overlap in Cgs gives 1.27 and 1.32 dB.
+
 IIP3 (at least -12 dBm, from the model with the 50 ohm source and the mixer load) is not measured yet, because the
 model is not built.
+
+Curves
+------
+
+The curves below come from the extracted layout of the drawn blocks, in signoff sim runs of benches sp_sweep and
+noise_sweep of records/records.toml (``make plots``), with the 0.75 nH bond wire. NF is a .noise estimate with the
+source at 290 K. The figures at 1.5 GHz read from the same data, including tt at both bond-wire ends, are in
+doc/curves.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 (dB)
+     - S21 (dB)
+     - S22 (dB)
+     - NF (dB)
+   * - tt
+     - -16.73
+     - 16.43
+     - -9.09
+     - 1.21
+   * - ss_hot
+     - -15.35
+     - 16.22
+     - -7.46
+     - 1.52
+   * - ss_cold
+     - -15.32
+     - 15.96
+     - -8.12
+     - 1.02
+   * - ff_cold
+     - -16.40
+     - 16.77
+     - -11.19
+     - 0.91
+
+.. image:: sparams.png
+   :width: 70%
+
+.. image:: nf.png
+   :width: 70%
 
 Bias and power
 --------------

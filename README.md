@@ -63,7 +63,8 @@ row, is in [spec/table.md](spec/table.md).
 
 The noise figures come from ngspice's .noise with the source taken at 290 K, and are estimates: the kit's
 nfet_01v8 model carries no induced gate noise, and ngspice has no periodic noise analysis. M1's gate resistance
-comes from the extraction of its fingers.
+comes from the extraction of its fingers. Adding van der Ziel's correlated gate noise to M1 raises NF at tt by
+0.03 dB (`make nf-induced`, doc/nf_induced.txt).
 
 The drawn blocks each end SIGNOFF PASS on their own configuration (zero DRC errors, LVS match, and one row on the
 block alone): lna_core 5,439 um², lna_bias 4,152 um², tone_inj 181 um².
@@ -119,6 +120,7 @@ the main job: the whole circuit in normal operation at the typical corner, on th
 runs the project's own tests and then `signoff run`, whole, on each configuration in `signoff/`: lna_core,
 lna_bias and tone_inj (each drawn block alone) and suntap (the whole macro). `.ci/run` installs what is missing
 (Debian's Tcl, make, g++ and Python 3, and numpy from PyPI for the reduction of the extracted core) and calls it.
+`make plots` installs matplotlib from PyPI into build/venv when the system Python lacks it.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which judges every locked row, the
 drawn blocks' DRC, LVS and extraction, and the planted faults), ngspice 45 with XSPICE d_cosim, Verilator (through
@@ -132,7 +134,9 @@ above 1, doc/vss_sweep.txt), `make lg-sweep` (S-parameters for five values of Lg
 bias-record` (M1's gm and the supply current across the supply, doc/bias.txt), `make crossings` (each block's
 shortest bench at the crossings of the specification's ranges, doc/crossings.txt and doc/crossings.rst), `make
 reduction-check` (the reduced against the full rc extraction of the core at tt, doc/reduction_check.txt), `make
-layout-png` (the layout pictures), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
+layout-png` (the layout pictures), `make plots` (S-parameter and NF curves at every corner, doc/sparams.png and
+doc/nf.png, with the figures at 1.5 GHz in doc/curves.txt), `make nf-induced` (NF at tt with M1's induced gate
+noise added, doc/nf_induced.txt), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
 review-hold` (the self-test with the hold node forced to 0 V and to VDD before the test) and `make table` (copies
 the last whole run's table to spec/table.md).
 
@@ -147,8 +151,8 @@ an ngspice process and the self-test benches need a calibration run and a test r
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
 | benches/ | ngspice testbenches, the board models and the measurement code in lib/ |
 | layout/ | one Magic Tcl script a drawn block |
-| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep and the layout pictures |
-| records/ | the configuration of the records made outside CI (bias, crossings) |
+| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep, the layout pictures, the datasheet curves and the induced gate noise estimate |
+| records/ | the configuration of the records made outside CI (bias, crossings, curves, induced gate noise) |
 | signoff/ | the configuration, the locked rows and the list of open items |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures, crossings, the records and the layout pictures |
