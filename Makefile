@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots nf-induced main seq-sim seq-flow unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots nf-induced linearity main seq-sim seq-flow unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -143,6 +143,11 @@ build/crossings/%.txt: build/cosim/seq_cosim.so $(LAYOUT_CELLS:%=build/layout/%.
 # the main job: whole circuit in normal operation at one corner
 main: cosim layout reduced
 	$(SIGNOFF) sim signoff/suntap.toml top --corner $(CORNER) --out build/main
+
+# the model bench at every corner and both bond-wire ends, then the model's compression and third-order
+# products from -40 to 0 dBm; a run that gives no figure is recorded and fails the target
+linearity: cosim layout reduced
+	tclsh scripts/linearity.tcl
 
 # the sequencer's Icarus bench around the model and its reset test, outside signoff
 seq-sim:

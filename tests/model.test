@@ -122,6 +122,18 @@ test model-bad-parameter {a parameter the model does not have fails the build} -
     run_model $root [file join $work bad] [dict create K1 10.0 K3 -200.0 GARBLE 1.0]
 } -returnCodes error -match glob -result {iverilog failed*}
 
+# a cubic compresses by 1 dB where (3/4) |k3| a^2 / k1 = 1 - 10^(-1/20), 9.64 dB under its intercept
+test linearity-known {the model's P1dB lies 9.64 dB under its IIP3} -body {
+    set text [run_linearity $root [file join $work linearity] [dict create K1 10.0 K3 -200.0 ZOUT_RE 100.0 ZOUT_IM 0.0 NF_DB 1.0]]
+    regexp -line {^p1db_dbm = (\S+)$} $text -> p1db
+    set expected [expr {[iip3_dbm 10.0 -200.0] + 10 * log10(1 - 10 ** (-1 / 20.0))}]
+    expr {abs($p1db - $expected) < 0.1}
+} -result 1
+
+test linearity-none {a model that never compresses by 1 dB up to 0 dBm fails} -body {
+    run_linearity $root [file join $work linear] [dict create K1 10.0 K3 -0.001 ZOUT_RE 100.0 ZOUT_IM 0.0 NF_DB 1.0]
+} -returnCodes error -match glob -result {*no P1dB*}
+
 test bench-no-corner {the bench fails outside signoff, with no corner to simulate} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }

@@ -182,3 +182,34 @@ proc run_model {root work parameters} {
     close $stream
     return [read_figures $text {iip3_dbm vip3_dbm gain_db s21_db}]
 }
+
+# the model's compression and two-tone products from -40 to 0 dBm, as the testbench prints them
+proc run_linearity {root work parameters} {
+    file mkdir $work
+    set commands [file join $work commands.f]
+    set stream [open $commands w]
+    puts $stream "+timescale+1ns/1ps"
+    foreach source {model/suntap_rn.sv rtl/seq.sv benches/model/linearity_tb.sv} {
+        puts $stream [file join $root $source]
+    }
+    close $stream
+    set overrides {}
+    dict for {name value} $parameters {
+        lappend overrides -Plinearity_tb.$name=$value
+    }
+    set program [file join $work linearity.vvp]
+    file delete $program
+    if {[catch {exec iverilog -g2012 {*}$overrides -c $commands -o $program > [file join $work iverilog.log] 2>@1}]} {
+        error "iverilog failed, see [file join $work iverilog.log]"
+    }
+    if {[catch {exec timeout 300 vvp -n $program > [file join $work vvp.log] 2>@1}]} {
+        error "vvp failed or timed out, see [file join $work vvp.log]"
+    }
+    set stream [open [file join $work vvp.log]]
+    set text [read $stream]
+    close $stream
+    if {![regexp -line {^p1db_dbm = (\S+)$} $text -> p1db] || ![string is double -strict $p1db]} {
+        error "the linearity testbench printed no P1dB"
+    }
+    return $text
+}
