@@ -173,7 +173,9 @@ table:
 	  echo "signoff calls a row met or missed \"on the schematic\" when any block in its bench is simulated from its"; \
 	  echo "schematic. In the whole-circuit benches (sp, noise, top, startup, inj, selftest, selftest_nocas) the drawn"; \
 	  echo "blocks lna_core, lna_bias and tone_inj are their extracted layouts, so those figures are extracted; the"; \
-	  echo "comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. The model is not built yet."; \
+	  echo "comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. iip3 and model_s21 come from the"; \
+	  echo "real-number model with its parameters fitted on the same netlists, and the sequencer's rows from Icarus"; \
+	  echo "(seq_sim) and the stock OpenROAD flow (seq_flow)."; \
 	  echo; cat build/signoff/suntap/spec/table.md; } > spec/table.md
 
 # the sequencer through the stock flow, as signoff's seq_flow bench runs it

@@ -4,12 +4,13 @@ SUNTAP datasheet
 SUNTAP is a 1.5 GHz inductively degenerated cascode LNA hard macro on SKY130 with a production self-test. The
 drawn core is the cascode (lna_core), its constant-gm bias (lna_bias) and the test-tone injector (tone_inj). Unless
 a table says otherwise, every figure below is from the CI run of ``signoff run signoff/suntap.toml`` (``.ci/run`` on
-a clean clone, verdict SIGNOFF OPEN with only the parts not built yet open) at the four corners of the
-specification and both ends of the bond-wire range, with the three drawn blocks simulated from their extracted
-layouts and the detector, baseline, comparator, decap, sequencer buffers and the lumped Ld from their schematics.
-These figures are marked "extracted". lna_core is simulated from its rc extraction with the fingers of each device
-merged and each strap mesh reduced to one resistor a terminal group (``make reduced``); the section on the
-extraction gives what that reduction moves. The real-number model is not built yet, so no figure comes from it.
+a clean clone) at the four corners of the specification and both ends of the bond-wire range, with the three drawn
+blocks simulated from their extracted layouts and the detector, baseline, comparator, decap, sequencer buffers and
+the lumped Ld from their schematics. These figures are marked "extracted". lna_core is simulated from its rc
+extraction with the fingers of each device merged and each strap mesh reduced to one resistor a terminal group
+(``make reduced``); the section on the extraction gives what that reduction moves. Figures marked "model" come from
+the real-number model ``model/suntap_rn.sv``, whose parameters the model bench fits at the same corner on the same
+netlists.
 
 Operating conditions
 --------------------
@@ -178,8 +179,70 @@ copy of M1 at zero drain voltage, and Cgs is the model's intrinsic 264 fF. The e
 1.19 to 1.22 dB at the 0.5 nH bond wire and from 1.24 to 1.27 dB at 1 nH. The correlation takes back about half
 of the gate noise alone. Counting the 118 fF of overlap in Cgs gives 1.27 and 1.32 dB.
 
-IIP3 (at least -12 dBm, from the model with the 50 ohm source and the mixer load) is not measured yet, because the
-model is not built.
+Linearity
+---------
+
+IIP3 is taken in the application: the 50 ohm source, the mixer's 200 fF and no 50 ohm port. The model bench
+(``benches/model.tcl``) sweeps the available power of a single tone at 1.5 GHz through the whole circuit on
+transistors, fits k1 and k3 of y = k1 x + k3 x^3 to the fundamental at RFOUT (x is the incident wave at the RF
+port), and runs two tones 20 MHz apart through the model in Icarus. V_IP3 = 2 sqrt(k1/(3 abs(k3))) gives the same
+figure within 0.01 dB. The fit keeps the points within 10 % of the weakest point's gain. The model is a cubic, so
+its input P1dB lies 9.6 dB under its IIP3 (``make linearity``, doc/linearity.txt, which also lists the transistors'
+gain at each level of the sweep beside the model's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bond wire
+     - k1 (V/V)
+     - k3 (V/V^3)
+     - IIP3 (dBm)
+     - input P1dB (dBm)
+   * - tt, 0.5 nH
+     - 23.32
+     - -583
+     - -2.73
+     - -12.40
+   * - tt, 1 nH
+     - 17.74
+     - -241
+     - -0.09
+     - -9.75
+   * - ss_hot, 0.5 nH
+     - 25.52
+     - -842
+     - -3.93
+     - -13.60
+   * - ss_hot, 1 nH
+     - 19.53
+     - -356
+     - -1.35
+     - -11.00
+   * - ss_cold, 0.5 nH
+     - 23.53
+     - -1082
+     - -5.38
+     - -15.01
+   * - ss_cold, 1 nH
+     - 18.02
+     - -438
+     - -2.61
+     - -12.27
+   * - ff_cold, 0.5 nH
+     - 22.05
+     - -580
+     - -2.96
+     - -12.62
+   * - ff_cold, 1 nH
+     - 16.47
+     - -200
+     - 0.40
+     - -9.27
+
+The specification asks for at least -12 dBm. Compression starts at M1's gate-source swing, which the input
+network's Q multiplies, not at the output stage: a load resistor of ten times the value raised the gain into the
+mixer by 8.5 dB at ss_cold and lowered IIP3 by only 1 dB (doc/failures.rst). IIP3 and P1dB are from the model,
+with k1 and k3 from the extracted transistors.
 
 Curves
 ------
@@ -320,7 +383,10 @@ Drawn blocks
      - inj_z, series impedance of the switched injector
 
 The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/CELL.toml``, which also holds each block
-to zero DRC errors and an LVS match. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
+to zero DRC errors and an LVS match. The three drawn blocks take 9,772 um² together, and the sequencer's placed and
+routed block from the stock flow (bench seq_flow) takes a 60 x 60 um die, 3,600 um², with 810 um² of standard
+cells. The detector, baseline, comparator, decap and the on-chip Ld are not drawn, so no area is given for the
+macro as a whole; the 13,372 um² of the drawn parts is its lower bound. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
 doc/layout_tone_inj.png (``make layout-png``).
 
 .. image:: layout_lna_core.png
@@ -381,9 +447,36 @@ by 0.03 mW. The figures in the tables above are from the reduced extraction, as 
 Test mode
 ---------
 
-The tester applies a 1.5 GHz tone of -10 dBm at the TONE pad from a 50 ohm generator, VREF of 0.175 V and a 100 MHz
-clock, raises TEST_EN, and reads the flags 500 ns later. The threshold is VREF/10 below the detector's baseline.
-The cycle table is in the README.
+The test needs no RF probe and no calibration of the part:
+
+#. Hold TEST_EN low, apply VDD, a 1.5 GHz tone of -10 dBm at the TONE pad from a 50 ohm generator, VREF of
+   0.175 V, and the 100 MHz clock at CLK. RFIN stays terminated by the application's source.
+#. Raise TEST_EN. The sequencer counts 10 ns cycles from the first clock edge after TEST_EN has been
+   synchronised.
+#. Read PASS and FAIL 500 ns after TEST_EN rose. Exactly one is high, and it stays high until TEST_EN falls.
+#. Lower TEST_EN to clear both flags and power the test circuits down. A new test may start at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0 to 19
+     - detector on, the hold node tracks detbuf, tone at the pad with the injector off
+   * - 20
+     - sample falls: the hold node keeps detbuf less VREF/10 (17.5 mV)
+   * - 21
+     - comparator clocked, comp must read low (detbuf above the hold node)
+   * - 22 to 30
+     - injector on, the detector settles to the injected tone
+   * - 31
+     - comparator clocked, comp must read high (detbuf dropped by more than VREF/10)
+   * - 32
+     - PASS if the first read was low and the second high, FAIL otherwise; injector off
+
+The threshold of VREF/10 sits between the two rows that the specification sets on the detector step with a
+-30 dBm tone at the core input: at least 30 mV with the core healthy and under 5 mV with the cascode bias
+removed. A stuck comparator or a dead detector fails one of the two reads and gives FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +554,71 @@ systematic offset found at the trip point by bisection (bench cmp_trip, no misma
 ss_hot, -0.16 mV at ss_cold and +0.09 mV at ff_cold. With the input held within 0.2 mV of that trip point, the two
 inputs of the SR latch are never high together at any corner (row cmp_nor_overlap, 0 ns), and a decision at 3 mV of
 overdrive takes 1.1 to 3.0 ns.
+
+Real-number model
+-----------------
+
+``model/suntap_rn.sv`` stands for the macro in the chip's simulations. RFIN and TONE are real inputs that carry the
+incident wave of a 50 ohm generator (half its EMF), RFOUT and ATB are real outputs in volts, and the logic pins are
+as on the macro. Times are in ns, and the sources carry no timescale, so the simulator's command file gives
+``+timescale+1ns/1ps``. The core is a Norton source: the current (k1 x + k3 x^3)/abs(Z_out) drives abs(Z_out)
+alone, which gives the gain into the mixer, or abs(Z_out || PORT_OHM), which gives S21 into a port. The model adds
+the input-referred noise of the .noise run as an incident wave of density (F - 1) k 290 K 50 ohm over
+NOISE_BW_HZ about 1.5 GHz, from seeded ``$dist_normal`` quadratures. In test mode the tone reaches the core
+through ATTEN_DB, the detector's output falls by DET_GAIN times the squared RFOUT amplitude with a first-order
+time constant, the hold node keeps detbuf less VREF/10, the comparator reads detbuf against it, and the sequencer
+``rtl/seq.sv`` itself runs the test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Source
+   * - K1, K3
+     - 14, -150
+     - model bench: transistor power sweep at the corner, fit
+   * - ZOUT_RE, ZOUT_IM
+     - 70, 0 ohm
+     - model bench: AC run, current into RFOUT with the source terminated
+   * - NF_DB
+     - 1.2 dB
+     - model bench: .noise at 1.5 GHz in the application load
+   * - PORT_OHM
+     - 0 (mixer load alone)
+     - 50 for S-parameter figures
+   * - NOISE_BW_HZ, SEED
+     - 50 MHz, 1
+     - stated bandwidth and seed of the noise
+   * - ATTEN_DB
+     - 20.8 dB
+     - bench inj at tt
+   * - FEEDTHROUGH_DB
+     - -35 dB
+     - core output with the cascode bias removed, against a healthy core; the square roots of the two detector
+       steps' ratio give -32 to -42 dB over the corners
+   * - DET_BASE_V, DET_GAIN, DET_TAU_NS
+     - 0.82 V, 5 /V, 7 ns
+     - round figures near the self-test run at tt, not fitted at each corner
+   * - THRESHOLD_RATIO, CMP_OFFSET_V
+     - 0.1, 0 V
+     - the design's threshold; the comparator's offset is left to the user
+
+The model bench compares the model's S21 into a 50 ohm port with the transistors' .sp at 1.5 GHz. The two agree
+within 0.055 dB at every corner and bond-wire end (row model_s21, at most 1 dB), and the fitted k1 lies within
+0.7 % of the AC run's gain. Test benches can clear ``cascode_on`` for a part with its cascode bias removed, or
+force ``comp`` for a stuck comparator.
+
+Sequencer
+---------
+
+``rtl/seq.sv`` is checked by the seq_sim bench: a self-checking Icarus testbench around the model runs a healthy
+part (PASS), the cascode bias removed (FAIL), the comparator stuck high and stuck low (FAIL), TEST_EN dropped
+mid-sequence (both flags low), and a repeated test, and checks that the flags latch within 500 ns of TEST_EN and
+clear when it falls. A reset test starts every input and register unknown, drives TEST_EN low, and counts the
+outputs that are X or Z. Both counts are 0 (rows seq_bench and seq_reset).
+
+The stock OpenROAD flow (platform sky130hd, ``flow/seq``) places and routes the sequencer with the 100 MHz clock,
+the slow Liberty view at 1.60 V and -40 C, the fast one at 1.95 V and -40 C, and a 5 % derate. It routes with no
+violation, with 1.31 ns of setup slack and 0.10 ns of hold slack at worst (bench seq_flow, rows seq_route,
+seq_setup and seq_hold). The block holds 92 cells, 15 of them flip-flops.

@@ -353,3 +353,27 @@ Pfet well over the shunt's p-well in tone_inj
    "Can't overlap those layers" error at x 4.34 um, y 7.48 to 7.84 um, where the n-well drawn over the pfet row
    reached 20 nm into the p-well that the generator draws around the two-finger shunt. The shunt is placed
    0.1 um further right, and the run is clean.
+
+Model
+-----
+
+Fit bent by the strongest points
+   The first model bench fitted k1, k3 and k5 over a fixed sweep from -35 to -12 dBm. At ss_cold, 0.5 nH the
+   strongest points were 28 % compressed, the residuals reached 4.5e-3, and dropping one point moved IIP3 from
+   -6.2 to -5.3 dBm. The fit now keeps only the points within 10 % of the weakest point's gain, and the bench
+   sweeps again 12 dB lower when fewer than five remain. With that rule the same run gives -5.3 dBm, stable to
+   0.1 dB when a point is dropped, and the two-tone trial of the design review also gave -5.3 dBm there.
+
+A load-resistor slip left IIP3 in place
+   The first candidate for the planted model fault was lna_core's load resistor at a tenth of its width. Z_out at
+   ss_cold rose from 104 to 253 ohm and the gain into the mixer by 8.5 dB, but IIP3 moved only from -5.3 to
+   -6.3 dBm, because the compression starts at M1's gate-source swing and not at the output stage. The planted
+   fault is therefore the cascode bias resistor typed 7 um long instead of 27 um. vcas then sits about 0.35 V
+   low, M1's drain-source voltage shrinks, and IIP3 at ss_cold falls to -15.1 dBm on the extracted layout. The
+   same slip with the resistor typed as 1.41 um wide gave -11.3 dBm, which the row would not catch.
+
+ngspice's compatibility mode changes the figures
+   The model bench's decks gave 0.2 to 0.8 % different amplitudes and a 0.005 dB different NF when run by hand
+   from their run folder, against the same decks run under signoff. A hand run reproduces signoff's figures
+   exactly with ``set ngbehavior=hsa`` in the folder's .spiceinit, as the project's own tests already set. At
+   first the difference looked like a dependence on the order of the sweep's levels, which it is not.

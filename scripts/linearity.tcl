@@ -56,6 +56,7 @@ foreach corner $corners {
             continue
         }
         regexp -line {^p1db_dbm = (\S+)} $text -> p1db
+        set p1db [format %.2f $p1db]
         regexp -line {^linear_gain_db = (\S+)} $text -> linear
         lappend lines [format "  k1 %.3f  k3 %.1f  fit points %d  zout %.1f%+.1fj ohm" [dict get $bench k1] \
             [dict get $bench k3] [dict get $bench fit_points] [dict get $bench zout_re_ohm] [dict get $bench zout_im_ohm]]

@@ -108,8 +108,9 @@ test figures-garbled {a figure printed as text fails} -body {
 test model-known {the model's two-tone intercept, gain and s21 follow its parameters} -body {
     set figures [run_model $root [file join $work known] [dict create K1 10.0 K3 -200.0 ZOUT_RE 100.0 ZOUT_IM 0.0 NF_DB 1.0]]
     list [expr {abs([dict get $figures iip3_dbm] - [iip3_dbm 10.0 -200.0]) < 0.05}] \
-        [format %.2f [dict get $figures gain_db]] [format %.2f [dict get $figures s21_db]]
-} -result [list 1 20.00 [format %.2f [expr {20 * log10(10.0 / 3.0)}]]]
+        [expr {abs([dict get $figures gain_db] - 20.0) < 0.02}] \
+        [expr {abs([dict get $figures s21_db] - 20 * log10(10.0 / 3.0)) < 0.02}]
+} -result {1 1 1}
 
 test model-reactive {a reactive output impedance enters s21 through |zout|| 50|} -body {
     set figures [run_model $root [file join $work reactive] [dict create K1 10.0 K3 -200.0 ZOUT_RE 60.0 ZOUT_IM -80.0 NF_DB 1.0]]

@@ -155,8 +155,8 @@ proc read_figures {text names} {
     return $figures
 }
 
-# the model in Icarus with the fitted parameters: two tones into the mixer load, a probe tone into both loads
-proc run_model {root work parameters} {
+# the model's testbench in Icarus, its parameters overridden; returns what vvp printed
+proc run_testbench {root work parameters} {
     file mkdir $work
     set commands [file join $work commands.f]
     set stream [open $commands w]
@@ -169,35 +169,7 @@ proc run_model {root work parameters} {
     dict for {name value} $parameters {
         lappend overrides -Pmodel_tb.$name=$value
     }
-    set program [file join $work model.vvp]
-    file delete $program
-    if {[catch {exec iverilog -g2012 {*}$overrides -c $commands -o $program > [file join $work iverilog.log] 2>@1}]} {
-        error "iverilog failed, see [file join $work iverilog.log]"
-    }
-    if {[catch {exec timeout 120 vvp -n $program > [file join $work vvp.log] 2>@1}]} {
-        error "vvp failed or timed out, see [file join $work vvp.log]"
-    }
-    set stream [open [file join $work vvp.log]]
-    set text [read $stream]
-    close $stream
-    return [read_figures $text {iip3_dbm vip3_dbm gain_db s21_db}]
-}
-
-# the model's compression and two-tone products from -40 to 0 dBm, as the testbench prints them
-proc run_linearity {root work parameters} {
-    file mkdir $work
-    set commands [file join $work commands.f]
-    set stream [open $commands w]
-    puts $stream "+timescale+1ns/1ps"
-    foreach source {model/suntap_rn.sv rtl/seq.sv benches/model/linearity_tb.sv} {
-        puts $stream [file join $root $source]
-    }
-    close $stream
-    set overrides {}
-    dict for {name value} $parameters {
-        lappend overrides -Plinearity_tb.$name=$value
-    }
-    set program [file join $work linearity.vvp]
+    set program [file join $work model_tb.vvp]
     file delete $program
     if {[catch {exec iverilog -g2012 {*}$overrides -c $commands -o $program > [file join $work iverilog.log] 2>@1}]} {
         error "iverilog failed, see [file join $work iverilog.log]"
@@ -208,8 +180,19 @@ proc run_linearity {root work parameters} {
     set stream [open [file join $work vvp.log]]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+# two tones into the mixer load, and a probe tone into both loads
+proc run_model {root work parameters} {
+    return [read_figures [run_testbench $root $work $parameters] {iip3_dbm vip3_dbm gain_db s21_db}]
+}
+
+# the same, then the model's compression and two-tone products from -40 to 0 dBm
+proc run_linearity {root work parameters} {
+    set text [run_testbench $root $work [dict merge $parameters {SWEEP 1}]]
     if {![regexp -line {^p1db_dbm = (\S+)$} $text -> p1db] || ![string is double -strict $p1db]} {
-        error "the linearity testbench printed no P1dB"
+        error "the model testbench printed no P1dB"
     }
     return $text
 }

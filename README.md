@@ -30,13 +30,13 @@ tone level, a clock, a reference and two flag inputs.
 ## Results
 
 Every figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold and both bond-wire ends (0.5 and
-1 nH), from the CI run of `signoff run signoff/suntap.toml` (verdict SIGNOFF OPEN, with only the parts not built
-yet open). "Extracted" means that the three drawn blocks, lna_core (its rc extraction with merged fingers and
-reduced straps), lna_bias and tone_inj, are simulated from their extracted layouts, and the detector, baseline,
-comparator, decap, Ld and the sequencer's buffers from their schematics; signoff's own table calls such a figure
-"met on the schematic" because some blocks in the bench are not drawn. The comparator's rows come from a bench that
-holds the comparator alone, a schematic. The model is not built yet. The whole table, with every locked and project
-row, is in [spec/table.md](spec/table.md).
+1 nH), from the CI run of `signoff run signoff/suntap.toml` (verdict SIGNOFF PASS). "Extracted" means that the three
+drawn blocks, lna_core (its rc extraction with merged fingers and reduced straps), lna_bias and tone_inj, are
+simulated from their extracted layouts, and the detector, baseline, comparator, decap, Ld and the sequencer's
+buffers from their schematics; signoff's own table calls such a figure "met on the schematic" because some blocks
+in the bench are not drawn. The comparator's rows come from a bench that holds the comparator alone, a schematic.
+"Model" means the real-number model `model/suntap_rn.sv`, with k1, k3, Z_out and NF fitted at the same corner on the
+same netlists. The whole table, with every locked and project row, is in [spec/table.md](spec/table.md).
 
 | Figure | Limit | Worst | Where | Bench | From |
 |---|---|---|---|---|---|
@@ -56,8 +56,13 @@ row, is in [spec/table.md](spec/table.md).
 | Flags at the fixed -10 dBm TONE level | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | extracted |
 | TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 0.5 nH | selftest | extracted |
 | Comparator offset sigma, untrimmed | at most 4 mV | 1.52 mV (mean 1.47 mV) | tt, 30 samples | cmp_offset | schematic |
-| IIP3 | at least -12 dBm | not measured | | model (not built) | model |
-| Model S21 against the transistors | within 1 dB | not measured | | model (not built) | model |
+| IIP3, 50 ohm source and mixer load | at least -12 dBm | -5.38 dBm | ss_cold, 0.5 nH | model | model, k1 and k3 from the extracted transistors |
+| Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.055 dB | ss_hot, 0.5 nH | model | model against extracted |
+| Input P1dB (record, `make linearity`) | none | -15.0 dBm | ss_cold, 0.5 nH | model | model |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | seq_sim | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | seq_sim | RTL in Icarus |
+| Sequencer routed by the stock flow, violations | 0 | 0 | | seq_flow | sky130hd |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 1.31 ns and 0.10 ns | | seq_flow | sky130hd |
 | NF at typical (stretch) | at most 3.0 dB | 1.24 dB | tt, 1 nH | noise | extracted |
 | S11 at typical (stretch) | at most -15 dB | -12.1 dB (missed) | tt, 0.5 nH | sp | extracted |
 
@@ -112,34 +117,23 @@ at the RF port does. The self-test benches calibrate the generator to that level
 print a figure when the result is more than 0.5 dB off, and they also run the sequence at the fixed -10 dBm that a
 tester applies. More detail is in [doc/datasheet.rst](doc/datasheet.rst).
 
-### Sequencer bench
+### Model and sequencer
 
-The seq_sim bench (`benches/seq_sim.tcl`, also `make seq-sim`) runs two Icarus testbenches on rtl/seq.sv and the
-real-number model, and prints `failures` and `unknown_outputs`, the figures of the seq_bench and seq_reset rows.
-The self-checking bench (`benches/seq/seq_tb.sv`) clocks the model at 100 MHz with VREF at 0.175 V, RFIN idle and
-the tone at the TONE pad at the level that gives -30 dBm at the core input. It runs these tests in turn:
+`model/suntap_rn.sv` is the macro for the chip's simulations: the core as a Norton source with a cubic (k1, k3 and
+Z_out at 1.5 GHz, so that it gives both the gain into the mixer and S21 into a 50 ohm port), seeded input noise from
+.noise, the tone path, the detector's square law, the threshold at VREF/10, the comparator and the sequencer
+`rtl/seq.sv` itself. The model bench (`benches/model.tcl`) fits it at each corner from a power sweep of the whole
+circuit on transistors and prints IIP3 from two tones through the model and the model's S21 error. The seq_sim bench
+runs a self-checking Icarus testbench around the model (healthy part, cascode bias removed, comparator stuck high
+and low, TEST_EN dropped mid-sequence, repeated test, flags within 500 ns) and a reset test that counts unknown
+outputs. The seq_flow bench takes the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast
+Liberty corners with a 5 % derate. The datasheet gives the model's ports and parameters.
 
-| Test | Condition | Expected |
-|---|---|---|
-| healthy | model as built | PASS |
-| repeat | straight after the healthy test, hold node and comparator as it left them | PASS |
-| cascode_off | `cascode_on` forced low | FAIL |
-| comp_high | comparator output forced high | FAIL |
-| comp_low | comparator output forced low | FAIL |
-| abort | TEST_EN dropped after clock edge 26 | both flags low, and low until past the verdict |
-| after_abort | a new test after the abort | PASS |
-
-Clock edges are numbered from 0 at the first rising edge after TEST_EN rises, and the flags must latch at edge 32. In every test
-a miss is counted when a flag is high before the verdict, when the flags are not exactly one high from the verdict
-until TEST_EN falls, when the flag is not the expected one, when it latches later than 500 ns after TEST_EN, and
-when a flag is high after TEST_EN falls. Each miss is named on stderr.
-
-The reset test (`benches/seq/reset_tb.sv`) starts clk, test_en and comp as 1'bx, drives TEST_EN low, and counts
-every output bit of the sequencer (inj_en, sample, cmp_clk, det_en, pass, fail) and of the model (pass, fail) that
-is X or Z, first with the clock still unknown and then after 10 clock cycles. The bench exits non-zero, and gives
-no figure, when iverilog or vvp fails, when vvp runs longer than 300 s, or when a summary line is missing or does
-not parse. The planted fault `tests/faults/seq_verdict_early.patch` latches the flags one cycle early and must
-fail seq_bench.
+signoff runs five planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug:
+the bias's start-up device left out (must fail startup), the core's RF input wired to the bias line (must fail
+pass_fixed), the cascode bias resistor typed 7 um long instead of 27 um (must fail iip3, a figure of the model),
+the flags latched one cycle early (must fail seq_bench), and in tone_inj's own configuration the injector shunt's
+gate drawn on the wrong m3 track (must fail LVS).
 
 ## Building and testing
 
@@ -153,10 +147,10 @@ lna_bias and tone_inj (each drawn block alone) and suntap (the whole macro). `.c
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which judges every locked row, the
 drawn blocks' DRC, LVS and extraction, and the planted faults), ngspice 45 with XSPICE d_cosim, Verilator (through
-ngspice's vlnggen script), Icarus Verilog 13, Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 and Tcl with tcltest. Only a
-run whose last line is SIGNOFF PASS is signed off. lna_core, lna_bias and tone_inj end SIGNOFF PASS; suntap ends
-SIGNOFF OPEN, because the items in `signoff/pending` (the real-number model, the sequencer's own bench and flow,
-and their faults) are not built yet.
+ngspice's vlnggen script), Icarus Verilog 13, Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11, Tcl with tcltest, Yosys and OpenROAD, and
+OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd). Only a run whose last line is SIGNOFF PASS is signed off.
+In the CI run every configuration, lna_core, lna_bias, tone_inj and suntap, ended SIGNOFF PASS, and
+`signoff/pending` lists nothing.
 
 Other targets, each a record outside CI with its output in doc/: `make vss-sweep` (largest VSS inductance for K
 above 1, doc/vss_sweep.txt), `make lg-sweep` (S-parameters for five values of Lg, doc/lg_sweep.txt), `make
@@ -167,8 +161,10 @@ layout-png` (the layout pictures), `make plots` (S-parameter and NF curves at ev
 doc/nf.png, with the figures at 1.5 GHz in doc/curves.txt), `make nf-induced` (NF at tt with M1's induced gate
 noise added, doc/nf_induced.txt), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
 review-hold` (the self-test with the hold node forced to 0 V and to VDD before the test) and `make table` (copies
-the last whole run's table to spec/table.md). `make seq-flow` runs the sequencer through the stock OpenROAD flow
-(flow/seq, platform sky130hd, slow and fast Liberty corners) as the seq_flow bench does, into build/seq_flow.
+the last whole run's table to spec/table.md). `make linearity` (the model bench at every corner and the model's compression and two-tone products from -40 to
+0 dBm, doc/linearity.txt), `make seq-sim` (the sequencer's Icarus benches) and `make seq-flow` (the sequencer through the stock OpenROAD flow
+in flow/seq, platform sky130hd, slow and fast Liberty corners, into build/seq_flow) run outside signoff as their
+benches do.
 
 The sequencer is co-simulated with Verilator rather than Icarus Verilog, because Icarus's libvvp runs only once in
 an ngspice process and the self-test benches need a calibration run and a test run in one deck.
@@ -179,10 +175,11 @@ an ngspice process and the self-test benches need a calibration run and a test r
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level suntap.spice |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| model/ | the real-number model of the macro in SystemVerilog |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| benches/ | ngspice testbenches, the board models and the measurement code in lib/ |
+| benches/ | ngspice testbenches, the board models and the measurement code in lib/, the model bench and its testbenches in model/, the sequencer's testbenches in seq/ |
 | layout/ | one Magic Tcl script a drawn block |
-| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep, the layout pictures, the datasheet curves and the induced gate noise estimate |
+| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep, the layout pictures, the datasheet curves, the induced gate noise estimate and the linearity record |
 | records/ | the configuration of the records made outside CI (bias, crossings, curves, induced gate noise) |
 | signoff/ | the configuration, the locked rows and the list of open items |
 | tests/ | the project's own tests, their cases and the planted faults |
