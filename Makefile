@@ -157,13 +157,26 @@ unit: cosim
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	tclsh tests/all.tcl
 
+# the drawn blocks' small configurations run beside the whole macro's, each into a log that is printed after it
+SMALL_CONFIGS := $(filter-out signoff/suntap.toml,$(CONFIGS))
 signoff: cosim layout reduced
 	@echo "open items (signoff/pending):" && cat signoff/pending
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || exit 1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p build/signoff-logs
+	@for config in $(SMALL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; status=$$?; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s" >> build/signoff-logs/$$name.log; \
+	    echo $$status > build/signoff-logs/$$name.status ) & \
+	done; \
+	start=$$(date +%s); $(SIGNOFF) run signoff/suntap.toml; status=$$?; \
+	echo "signoff run signoff/suntap.toml took $$(( $$(date +%s) - start )) s"; \
+	wait; \
+	for config in $(SMALL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-logs/$$name.log; \
+	  test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

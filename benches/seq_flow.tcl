@@ -71,14 +71,32 @@ proc run_flow {root work} {
     set log [file join $work flow.log]
 
     set ::env(TMPDIR) $scratch
+    set make [list make -C $flow_home DESIGN_CONFIG=[file join $root flow seq config.mk] \
+        WORK_HOME=$work_home NUM_CORES=1]
     set start [clock seconds]
-    set status [catch {
-        exec make -C $flow_home DESIGN_CONFIG=[file join $root flow seq config.mk] \
-            WORK_HOME=$work_home NUM_CORES=1 >& $log
-    }]
+
+    # yosys's abc pass once hung after ABC had written its result, with every core busy, and synthesis
+    # takes seconds, so it runs alone under a time-out and is started again from scratch up to three times
+    set synthesized 0
+    for {set attempt 1} {$attempt <= 3 && !$synthesized} {incr attempt} {
+        file delete -force $work_home
+        file mkdir $work_home
+        if {![catch {exec timeout 60 {*}$make synth >& $log.synth$attempt} message options]} {
+            set synthesized 1
+        } elseif {[lindex [dict get $options -errorcode] end] == 124} {
+            puts stderr "synthesis timed out after 60 s, attempt $attempt, log $log.synth$attempt"
+        } else {
+            error "synthesis failed, see $log.synth$attempt"
+        }
+    }
+    if {!$synthesized} {
+        error "synthesis timed out three times, see $log.synth3"
+    }
+
+    set status [catch {exec timeout 900 {*}$make >& $log}]
     puts stderr "flow took [expr {[clock seconds] - $start}] s, log $log"
     if {$status} {
-        error "the flow failed, see $log"
+        error "the flow failed or timed out, see $log"
     }
 
     set logs [file join $work_home logs sky130hd seq base]

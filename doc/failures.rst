@@ -377,3 +377,14 @@ ngspice's compatibility mode changes the figures
    from their run folder, against the same decks run under signoff. A hand run reproduces signoff's figures
    exactly with ``set ngbehavior=hsa`` in the folder's .spiceinit, as the project's own tests already set. At
    first the difference looked like a dependence on the order of the sweep's levels, which it is not.
+
+Sequencer flow
+--------------
+
+Synthesis hung in the first whole CI run
+   The stock flow's Yosys stopped in its abc pass and signoff ended the seq_flow bench after 10 minutes, so the
+   three flow rows had no figure. ABC had written its output netlist, so the hang was in Yosys's wait for it. The
+   same bench run alone, with the same empty environment, finished in 112 s three times out of three. Synthesis
+   takes about 2 s, so the bench now runs it alone under a 60 s time-out and starts it again from scratch up to
+   three times, then runs the rest of the flow under a 900 s time-out. A flow that still fails gives no figure and
+   exits non-zero.

@@ -20,8 +20,15 @@ if {![llength $files]} {
     puts "no test files in $here"
     exit 1
 }
+# every file runs at once in its own tclsh, and their outputs are read in order
+set pipes [dict create]
 foreach file $files {
-    catch {exec [info nameofexecutable] $file 2>@1} text
+    dict set pipes $file [open "|[list [info nameofexecutable] $file 2>@1]" r]
+}
+foreach file $files {
+    set pipe [dict get $pipes $file]
+    set text [read $pipe]
+    catch {close $pipe}
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failed]} {
         puts "[file tail $file]: no tcltest summary, so it did not run to the end"
         puts $text
