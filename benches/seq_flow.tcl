@@ -71,6 +71,12 @@ proc run_flow {root work} {
     set log [file join $work flow.log]
 
     set ::env(TMPDIR) $scratch
+
+    # yosys-abc takes its commands through readline, which waited for input forever with TERM unset or dumb
+    # and no terminal (as under signoff in an empty environment), so the flow gets a terminal type
+    if {![info exists ::env(TERM)] || $::env(TERM) in {"" dumb}} {
+        set ::env(TERM) xterm
+    }
     set make [list make -C $flow_home DESIGN_CONFIG=[file join $root flow seq config.mk] \
         WORK_HOME=$work_home NUM_CORES=1]
     set start [clock seconds]

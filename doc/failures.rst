@@ -383,8 +383,9 @@ Sequencer flow
 
 Synthesis hung in the first whole CI run
    The stock flow's Yosys stopped in its abc pass and signoff ended the seq_flow bench after 10 minutes, so the
-   three flow rows had no figure. ABC had written its output netlist, so the hang was in Yosys's wait for it. The
-   same bench run alone, with the same empty environment, finished in 112 s three times out of three. Synthesis
-   takes about 2 s, so the bench now runs it alone under a 60 s time-out and starts it again from scratch up to
-   three times, then runs the rest of the flow under a 900 s time-out. A flow that still fails gives no figure and
-   exits non-zero.
+   three flow rows had no figure. The hung yosys-abc sat in readline, waiting on its command pipe, while Yosys
+   waited for its answer. It hung every time under signoff in an empty environment with TERM unset or set to
+   dumb, and never with TERM set to xterm, as in an interactive shell; run by hand without signoff it did not
+   hang either way. The bench now gives the flow TERM=xterm when TERM is unset or dumb. Synthesis takes about
+   2 s, so it also runs alone under a 60 s time-out and is started again from scratch up to three times, and the
+   rest of the flow runs under a 900 s time-out. A flow that still fails gives no figure and exits non-zero.
