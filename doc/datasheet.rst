@@ -605,7 +605,7 @@ time constant, the hold node keeps detbuf less VREF/10, the comparator reads det
      - the design's threshold; the comparator's offset is left to the user
 
 The model bench compares the model's S21 into a 50 ohm port with the transistors' .sp at 1.5 GHz. The two agree
-within 0.055 dB at every corner and bond-wire end (row model_s21, at most 1 dB), and the fitted k1 lies within
+within 0.057 dB at every corner and bond-wire end (row model_s21, at most 1 dB), and the fitted k1 lies within
 0.7 % of the AC run's gain. Test benches can clear ``cascode_on`` for a part with its cascode bias removed, or
 force ``comp`` for a stuck comparator.
 

@@ -41,7 +41,7 @@ that now covers it.
      - rows iip3 and model_s21, bench model (``benches/model.tcl``): a power sweep through the whole circuit with
        the 50 ohm source, the mixer load and no port at every corner and both bond-wire ends, the fit of k1 and
        k3, and two tones through the model. IIP3 is -5.4 dBm at worst (ss_cold, 0.5 nH), and the model's S21
-       into a 50 ohm port is within 0.055 dB of the transistors'. The same runs show that compression starts at
+       into a 50 ohm port is within 0.057 dB of the transistors'. The same runs show that compression starts at
        M1's gate-source swing, not at the output stage (doc/failures.rst). The planted fault
        ``tests/faults/cascode_bias_short.patch`` must fail iip3.
    * - 4

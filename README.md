@@ -57,7 +57,7 @@ same netlists. The whole table, with every locked and project row, is in [spec/t
 | TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 0.5 nH | selftest | extracted |
 | Comparator offset sigma, untrimmed | at most 4 mV | 1.52 mV (mean 1.47 mV) | tt, 30 samples | cmp_offset | schematic |
 | IIP3, 50 ohm source and mixer load | at least -12 dBm | -5.38 dBm | ss_cold, 0.5 nH | model | model, k1 and k3 from the extracted transistors |
-| Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.055 dB | ss_hot, 0.5 nH | model | model against extracted |
+| Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.057 dB | ss_hot, 0.5 nH | model | model against extracted |
 | Input P1dB (record, `make linearity`) | none | -15.0 dBm | ss_cold, 0.5 nH | model | model |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | seq_sim | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | seq_sim | RTL in Icarus |
@@ -79,8 +79,9 @@ also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (d
 own rows, the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) and the records behind
 the VSS pin, the Lg value and the bias are described in the datasheet.
 
-`.ci/run` on a clean clone with an empty HOME took 1,519 s on 8 cores (its log's last line, "CI took 1519 s"), of
-which `signoff run signoff/suntap.toml` took 1,395 s and the three drawn blocks' configurations 11 to 20 s each.
+`.ci/run` on a clean clone with an empty HOME took 1,736 s on 8 cores (its log's last line, "CI took 1736 s"), of
+which `signoff run signoff/suntap.toml` took 1,669 s (spec 1,316 s, the four planted faults 353 s). The three drawn
+blocks' configurations ran beside it and took 17 to 36 s each.
 
 ## Pins
 

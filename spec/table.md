@@ -2,7 +2,9 @@
 signoff calls a row met or missed "on the schematic" when any block in its bench is simulated from its
 schematic. In the whole-circuit benches (sp, noise, top, startup, inj, selftest, selftest_nocas) the drawn
 blocks lna_core, lna_bias and tone_inj are their extracted layouts, so those figures are extracted; the
-comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. The model is not built yet.
+comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. iip3 and model_s21 come from the
+real-number model with its parameters fitted on the same netlists, and the sequencer's rows from Icarus
+(seq_sim) and the stock OpenROAD flow (seq_flow).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -15,8 +17,8 @@ comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. The model 
 | whole-circuit transient gain at 1.5 GHz, typical | at least 11 | 15.088 | dB | tt lbond=1n | 15.088 | 17.65 | met on the schematic |
 | whole-circuit transient gain at 1.5 GHz | at least 11 | 14.672 | dB | ss_cold lbond=1n | 14.672 | 18.128 | met on the schematic |
 | bias start-up after the supply ramp | at most 5 | 3.1848 | us | ss_hot tramp=100n | 0 | 3.1848 | met on the schematic |
-| IIP3 from the model, 50 ohm source and mixer load, k1 and k3 from a transistor power sweep | at least -12 |  | dBm |  |  |  | not measured |
-| model S21 against transistor S21 at 1.5 GHz | at most 1 |  | dB |  |  |  | not measured |
+| IIP3 from the model, 50 ohm source and mixer load, k1 and k3 from a transistor power sweep | at least -12 | -5.3765 | dBm | ss_cold lbond=0.5n | -5.3765 | 0.39762 | met on the schematic |
+| model S21 against transistor S21 at 1.5 GHz | at most 1 | 0.056813 | dB | ss_hot lbond=0.5n | 0.031587 | 0.056813 | met on the schematic |
 | test-tone attenuation at 1.5 GHz, RF-port over TONE-port transfer to RFOUT | at least 17, at most 23 | 21.909 | dB | ff_cold | 19.658 | 21.909 | met on the schematic |
 | detector step on the test bus, core healthy, -30 dBm tone at the core input | at least 30 | 88.569 | mV | ss_hot lbond=1n | 88.569 | 228.14 | met on the schematic |
 | detector step on the test bus, cascode bias removed | at most 5 | 0.055 | mV | ff_cold lbond=0.5n | 0.0133 | 0.055 | met on the schematic |
@@ -28,11 +30,11 @@ comparator's benches (cmp_offset, cmp_trip) hold its schematic alone. The model 
 | flags read PASS with the core healthy, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | flags read FAIL with the cascode bias removed, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | comparator offset sigma, untrimmed | at most 4 | 1.5162 | mV | tt, sigma of 30 samples | 1.5162 | 1.5162 | met on the schematic |
-| sequencer self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| sequencer routed by the stock flow, violations | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| sequencer self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sequencer routed by the stock flow, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.3085 | ns | tt | 1.3085 | 1.3085 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.10085 | ns | tt | 0.10085 | 0.10085 | met |
 | noise figure at 1.5 GHz, typical (.noise estimate) | at most 3 | 1.2368 | dB | tt lbond=1n | 1.1874 | 1.2368 | met on the schematic (stretch) |
 | S11 at 1.5 GHz, typical | at most -15 | -12.096 | dB | tt lbond=0.5n | -16.184 | -12.096 | missed on the schematic (stretch) |
 | flags read PASS with the core healthy at the datasheet's fixed -10 dBm TONE level | at least 1 | 1 |  | tt lbond=0.5n | 1 | 1 | met on the schematic |
