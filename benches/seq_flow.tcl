@@ -81,22 +81,12 @@ proc run_flow {root work} {
         WORK_HOME=$work_home NUM_CORES=1]
     set start [clock seconds]
 
-    # yosys's abc pass once hung after ABC had written its result, with every core busy, and synthesis
-    # takes seconds, so it runs alone under a time-out and is started again from scratch up to three times
-    set synthesized 0
-    for {set attempt 1} {$attempt <= 3 && !$synthesized} {incr attempt} {
-        file delete -force $work_home
-        file mkdir $work_home
-        if {![catch {exec timeout 60 {*}$make synth >& $log.synth$attempt} message options]} {
-            set synthesized 1
-        } elseif {[lindex [dict get $options -errorcode] end] == 124} {
-            puts stderr "synthesis timed out after 60 s, attempt $attempt, log $log.synth$attempt"
-        } else {
-            error "synthesis failed, see $log.synth$attempt"
+    # synthesis takes seconds, so a hang there shows within a minute instead of at signoff's time-out
+    if {[catch {exec timeout 60 {*}$make synth >& $log.synth} message options]} {
+        if {[lindex [dict get $options -errorcode] end] == 124} {
+            error "synthesis timed out after 60 s, see $log.synth"
         }
-    }
-    if {!$synthesized} {
-        error "synthesis timed out three times, see $log.synth3"
+        error "synthesis failed, see $log.synth"
     }
 
     set status [catch {exec timeout 900 {*}$make >& $log}]

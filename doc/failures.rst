@@ -387,5 +387,5 @@ Synthesis hung in the first whole CI run
    waited for its answer. It hung every time under signoff in an empty environment with TERM unset or set to
    dumb, and never with TERM set to xterm, as in an interactive shell; run by hand without signoff it did not
    hang either way. The bench now gives the flow TERM=xterm when TERM is unset or dumb. Synthesis takes about
-   2 s, so it also runs alone under a 60 s time-out and is started again from scratch up to three times, and the
-   rest of the flow runs under a 900 s time-out. A flow that still fails gives no figure and exits non-zero.
+   2 s, so it runs alone under a 60 s time-out, and the rest of the flow under a 900 s time-out. A flow that
+   fails or times out gives no figure and exits non-zero.
