@@ -79,9 +79,10 @@ also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (d
 own rows, the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) and the records behind
 the VSS pin, the Lg value and the bias are described in the datasheet.
 
-`.ci/run` on a clean clone with an empty HOME took 1,736 s on 8 cores (its log's last line, "CI took 1736 s"), of
-which `signoff run signoff/suntap.toml` took 1,669 s (spec 1,316 s, the four planted faults 353 s). The three drawn
-blocks' configurations ran beside it and took 17 to 36 s each.
+`.ci/run` on a clean clone with an empty HOME took 1,814 s on 8 cores (its log's last line, "CI took 1814 s"), of
+which `signoff run signoff/suntap.toml` took 1,749 s (spec 1,289 s, the four planted faults 458 s). That is 14 s
+over the 30 minutes that CI aims at; the run before it, on the commit before, took 1,736 s, with the faults at
+353 s. The three drawn blocks' configurations ran beside it and took 15 to 32 s each.
 
 ## Pins
 
