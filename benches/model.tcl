@@ -2,6 +2,7 @@
 # fit of k1 and k3, and the real-number model in Icarus with those parameters
 
 set root [pwd]
+source [file join $root benches lib command.tcl]
 source [file join $root benches model lib.tcl]
 
 # available power of the sweep in dBm, and the compression beyond which a point is left out of the fit
@@ -15,84 +16,7 @@ set tran_stop 14n
 set window_from 6e-9
 set window_periods 12
 
-proc fail {message} {
-    puts stderr "model bench: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {![file exists $path]} {
-        fail "no file $path"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so there is no corner to simulate"
-    }
-}
-set work $env(SIGNOFF_DIR)
-file mkdir $work
-set header [read_file $env(SIGNOFF_HEADER)]
-set netlist [read_file $env(SIGNOFF_NETLIST)]
-
-# the top level without the blocks that the netlist already holds
-set defined [regexp -all -inline -line {^\.subckt\s+(\S+)} $netlist]
-set cells {}
-foreach {whole name} $defined { lappend cells [string tolower $name] }
-set chip {}
-foreach line [split [read_file [file join $root ip suntap.spice]] \n] {
-    if {[regexp {^\.include\s+(\S+)} $line -> included]} {
-        set text [read_file [file join $root ip $included]]
-        if {![regexp -line {^\.subckt\s+(\S+)} $text -> name]} {
-            fail "ip/$included defines no subcircuit"
-        }
-        if {[string tolower $name] ni $cells} {
-            append chip [string map [list {$ROOT} $root] $text] \n
-        }
-    } else {
-        append chip $line \n
-    }
-}
-
-# signoff's parameters again after the board's defaults, which they must override
-set parameters [join [regexp -all -inline -line {^\.param\s.*$} $header] \n]
-
-proc write_deck {name body} {
-    global work header chip root parameters env
-    set body [string map [list {.include lib/} ".include $root/benches/lib/"] $body]
-    set deck [file join $work $name.sp]
-    set stream [open $deck w]
-    puts $stream "SUNTAP model bench, $name"
-    puts $stream ".include $env(SIGNOFF_HEADER)"
-    puts $stream ".include $env(SIGNOFF_NETLIST)"
-    puts $stream $chip
-    puts $stream ".include $root/benches/board.spice"
-    puts $stream $parameters
-    puts $stream $body
-    close $stream
-    return $deck
-}
-
-proc run_ngspice {deck} {
-    global work
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $work
-    set code [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$code} {
-        fail "ngspice failed on [file tail $deck]: $message (log in $log)"
-    }
-    if {[catch {read_ngspice_log [read_file $log]} result]} {
-        fail "[file tail $deck]: $result"
-    }
-    return $result
-}
+command_setup
 
 # transistors
 proc application_deck {name levels} {
@@ -102,8 +26,15 @@ proc application_deck {name levels} {
     return [write_deck $name $text]
 }
 
-set measured [run_ngspice [application_deck application $levels]]
-set ports [run_ngspice [write_deck ports [read_file [file join $root benches model sp.spice]]]]
+proc measure {deck} {
+    if {[catch {read_ngspice_log [run_ngspice $deck]} result]} {
+        fail "[file tail $deck]: $result"
+    }
+    return $result
+}
+
+set measured [measure [application_deck application $levels]]
+set ports [measure [write_deck ports [read_file [file join $root benches model sp.spice]]]]
 
 set small [dict merge [dict get $measured small] [dict get $ports small]]
 foreach {name count} {gain 2 zout 2 nf 1 s21 2} {
@@ -125,7 +56,7 @@ while {[llength [weak_points $sweep $compression_limit]] < $least_points && $shi
     incr shift -$extension_db
     set lower {}
     foreach level $levels { lappend lower [expr {$level + $shift}] }
-    set more [dict get [run_ngspice [application_deck application[expr {-$shift}]db $lower]] sweep]
+    set more [dict get [measure [application_deck application[expr {-$shift}]db $lower]] sweep]
     if {[llength $more] != [llength $lower]} {
         fail "the power sweep gave [llength $more] points of [llength $lower]"
     }
