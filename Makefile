@@ -29,13 +29,17 @@ build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || (cat $*.log && false)
 	test -f $@
 
-# the drawn core for the whole-circuit benches: signoff's rc extraction with its fingers merged and straps reduced
-reduced: build/reduced/lna_core.spice
+# the drawn core for the whole-circuit benches: signoff's rc extraction with its fingers merged and straps reduced,
+# and beside it the full extraction with the same gate correction, which the reduction is checked against. Both
+# take R/6 of channel poly off each finger's gate, which magic lumps at R/2 to each contacted end, so the fingers'
+# contacts need no option here.
+reduced: build/reduced/lna_core.spice build/reduced/lna_core_ref.spice
 
-build/reduced/lna_core.spice: build/layout/lna_core.mag ip/lna_core.spice scripts/reduce_extraction.py
+build/reduced/lna_core.spice build/reduced/lna_core_ref.spice &: build/layout/lna_core.mag ip/lna_core.spice scripts/reduce_extraction.py
 	mkdir -p build/reduced
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core > build/reduced/extract.log 2>&1 || (cat build/reduced/extract.log && false)
-	$(PYTHON) scripts/reduce_extraction.py ip/lna_core.spice build/extracted/lna_core.spice $@
+	$(PYTHON) scripts/reduce_extraction.py ip/lna_core.spice build/extracted/lna_core.spice build/reduced/lna_core.spice \
+	  --reference build/reduced/lna_core_ref.spice
 
 # the benches that the reduction touches most on the full rc extraction and on the reduced one: sp at every
 # corner (it is short on the full extraction too), noise and top at tt
