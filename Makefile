@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots nf-induced linearity main seq-sim seq-flow unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check cap-check gate-check bias-record crossings layout-png plots nf-induced linearity main seq-sim seq-flow unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -54,6 +54,24 @@ reduction-check: cosim layout reduced
 	    echo "reduced:"; $(SIGNOFF) sim signoff/suntap.toml $$bench --corner $$corner --out build/records/reduced/$$corner \
 	      | grep "^$$bench " || exit 1; \
 	  done; } > doc/reduction_check.txt.tmp && mv doc/reduction_check.txt.tmp doc/reduction_check.txt
+
+# magic's c and rc extractions, as signoff runs them, of lines over field, a coupled pair, single fingers and the
+# drawn core, outside ci: capacitance to substrate against the kit's figures, and each finger's gate resistance
+EXTRACTION_CHECK := build/extraction_check
+$(EXTRACTION_CHECK)/done: scripts/extraction_structures.tcl build/layout/lna_core.mag
+	rm -rf $(EXTRACTION_CHECK) && mkdir -p $(EXTRACTION_CHECK)
+	for mode in c rc; do \
+	  ( cd $(EXTRACTION_CHECK) && MODE=$$mode LAYOUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/scripts/extraction_structures.tcl > $$mode.log 2>&1 < /dev/null ); \
+	  grep -q '^structures extracted' $(EXTRACTION_CHECK)/$$mode.log || { cat $(EXTRACTION_CHECK)/$$mode.log; exit 1; }; \
+	done
+	touch $@
+
+cap-check: $(EXTRACTION_CHECK)/done scripts/extraction_check.py
+	$(PYTHON) scripts/extraction_check.py cap $(EXTRACTION_CHECK) doc/cap_check.txt
+
+gate-check: $(EXTRACTION_CHECK)/done scripts/extraction_check.py
+	$(PYTHON) scripts/extraction_check.py gate $(EXTRACTION_CHECK) doc/gate_check.txt
 
 # datasheet pictures of the drawn blocks, from the GDS that signoff extract writes
 PYTHON_EXE ?= python3

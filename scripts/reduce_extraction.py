@@ -32,13 +32,13 @@ def parent(node):
     return node.split("__", 1)[0]
 
 
-def poly_sheet_resistance(tech_path):
-    """Magic's poly sheet resistance in ohm a square, from the default extraction style of the tech file."""
+def default_extraction(tech_path):
+    """Lines of a Magic tech file's extract section that hold in the default style variant, as word lists."""
     try:
         lines = Path(tech_path).read_text().splitlines()
     except OSError as problem:
         raise ReduceError(f"tech file: {problem}") from None
-    values = set()
+    kept = []
     section = None
     variants = "*"
     for raw in lines:
@@ -50,16 +50,26 @@ def poly_sheet_resistance(tech_path):
             variants = "*"
         elif words == ["end"]:
             section = None
-        elif section == "extract" and words[0] == "style":
-            variants = "*"
-        elif section == "extract" and words[0] == "variants":
-            variants = " ".join(words[1:])
-        elif section == "extract" and words[:2] == ["resist", "(allpolynonres)/active"]:
-            if variants == "*" or "()" in variants.replace(" ", "").split(","):
-                try:
-                    values.add(float(words[2]) / 1000.0)
-                except (IndexError, ValueError):
-                    raise ReduceError(f"{tech_path}: poly resistance is not a number: {raw.strip()}") from None
+        elif section != "extract":
+            continue
+        elif words[0] in ("style", "variants"):
+            variants = "*" if words[0] == "style" else "".join(words[1:])
+        elif variants == "*" or "()" in variants.split(","):
+            kept.append(words)
+    if not kept:
+        raise ReduceError(f"{tech_path}: no extract section")
+    return kept
+
+
+def poly_sheet_resistance(tech_path):
+    """Magic's poly sheet resistance in ohm a square, from the default extraction style of the tech file."""
+    values = set()
+    for words in default_extraction(tech_path):
+        if words[:2] == ["resist", "(allpolynonres)/active"]:
+            try:
+                values.add(float(words[2]) / 1000.0)
+            except (IndexError, ValueError):
+                raise ReduceError(f"{tech_path}: poly resistance is not a number: {' '.join(words)}") from None
     if len(values) != 1:
         raise ReduceError(f"{tech_path}: {len(values)} poly sheet resistances in the default extraction style")
     return values.pop()

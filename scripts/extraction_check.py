@@ -1,0 +1,231 @@
+"""Records of Magic's extraction on structures with known answers: capacitance (cap) and finger gate resistance (gate)."""
+import argparse
+import os
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from reduce_extraction import ReduceError, default_extraction, number, poly_sheet_resistance  # noqa: E402
+
+SUBSTRATE = ("VSUBS", "vss", "0")
+LINE_LENGTHS = (100, 200)
+FINGER_WIDTHS = (2, 4, 8)
+FINGER_LENGTH = 0.15
+CORE_NETS = ("rfin", "lsrc", "casn", "rfout", "vcas", "vdd", "vbg")
+
+
+class CheckError(Exception):
+    pass
+
+
+def net(node):
+    return node.split(".", 1)[0]
+
+
+def read_elements(path, kind):
+    """(nodes, value) of every element of one kind (C or R) in an extracted netlist, continuations joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise CheckError(str(problem)) from None
+    if not re.search(r"^\.ends", text, re.M):
+        raise CheckError(f"{path}: no .ends")
+    elements = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words or words[0][0].upper() != kind:
+            continue
+        if len(words) < 4:
+            raise CheckError(f"{path}: short line: {line}")
+        try:
+            elements.append(((words[1], words[2]), number(words[3])))
+        except ValueError:
+            raise CheckError(f"{path}: value is not a number: {line}") from None
+    return elements
+
+
+def capacitances(path):
+    """Total capacitance in fF between each pair of nets, the substrate named substrate."""
+    totals = defaultdict(float)
+    for nodes, farads in read_elements(path, "C"):
+        pair = tuple(sorted("substrate" if net(node) in SUBSTRATE else net(node) for node in nodes))
+        if pair[0] != pair[1]:
+            totals[pair] += farads * 1e15
+    return totals
+
+
+def to_substrate(totals, name):
+    return totals.get(tuple(sorted((name, "substrate"))), 0.0)
+
+
+def coupling(totals, name):
+    return sum(value for pair, value in totals.items() if name in pair and "substrate" not in pair)
+
+
+def kit_figures(tech_path, layer):
+    """Area (aF/um2) and perimeter (aF/um) capacitance of a metal to substrate in the default extraction style."""
+    figures = []
+    for keyword in ("defaultareacap", "defaultperimeter"):
+        found = [words for words in default_extraction(tech_path) if words[:2] == [keyword, f"all{layer}"]]
+        if len(found) != 1 or len(found[0]) != 4:
+            raise CheckError(f"{tech_path}: {len(found)} {keyword} lines for {layer}")
+        try:
+            figures.append(float(found[0][3]))
+        except ValueError:
+            raise CheckError(f"{tech_path}: {keyword} of {layer} is not a number") from None
+    return figures
+
+
+def resistance(path, first, second):
+    """Resistance between two nodes of the resistor network of an extracted netlist."""
+    resistors = read_elements(path, "R")
+    neighbours = defaultdict(set)
+    for (a, b), ohms in resistors:
+        if ohms <= 0:
+            raise CheckError(f"{path}: resistor of {ohms:g} ohm")
+        neighbours[a].add(b)
+        neighbours[b].add(a)
+    reached = {second}
+    frontier = [second]
+    while frontier:
+        for other in neighbours[frontier.pop()] - reached:
+            reached.add(other)
+            frontier.append(other)
+    if first not in reached or first == second:
+        raise CheckError(f"{path}: {first} and {second} are not joined by resistors")
+
+    nodes = sorted(reached - {second})
+    index = {node: position for position, node in enumerate(nodes)}
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for (a, b), ohms in resistors:
+        for one, other in ((a, b), (b, a)):
+            if one in index:
+                conductance[index[one], index[one]] += 1.0 / ohms
+                if other in index:
+                    conductance[index[one], index[other]] -= 1.0 / ohms
+    current = numpy.zeros(len(nodes))
+    current[index[first]] = 1.0
+    return float(numpy.linalg.solve(conductance, current)[index[first]])
+
+
+def gate_node(path):
+    """Gate terminal of the one transistor in an extracted netlist."""
+    text = Path(path).read_text()
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    if len(devices) != 1 or len(devices[0]) < 6:
+        raise CheckError(f"{path}: {len(devices)} transistors, expected one")
+    return devices[0][2]
+
+
+def slope(points):
+    """Least-squares slope of (x, y) points."""
+    x = numpy.array([point[0] for point in points], dtype=float)
+    y = numpy.array([point[1] for point in points], dtype=float)
+    if len(x) < 2 or numpy.ptp(x) == 0:
+        raise CheckError("a slope needs two different widths")
+    return float(numpy.polyfit(x, y, 1)[0])
+
+
+def cap_record(folder, tech):
+    folder = Path(folder)
+    lines = ["Generated by make cap-check from Magic extractions (scripts/extraction_structures.tcl) read by",
+             "scripts/extraction_check.py. Do not edit.", "",
+             "Lines of 1 um over field to substrate (fF). A bare line has one terminal, so rc leaves it lumped; a",
+             "loaded line carries an nfet gate at its far end, and the 100 um figure is the 200 um line less the",
+             "100 um one. The kit figure is the tech file's defaultareacap and defaultperimeter.", "",
+             "| line | kit | c | rc | c against kit | rc against kit |", "|---|---|---|---|---|---|"]
+    for layer in ("m1", "m3"):
+        area, perimeter = kit_figures(tech, layer)
+        bare = (100 * area + 202 * perimeter) / 1000
+        middle = (100 * area + 200 * perimeter) / 1000
+        for label, kit, figures in (
+                (f"{layer} 100 um bare", bare,
+                 [to_substrate(capacitances(folder / f"bare_{layer}.{mode}.spice"), "a") for mode in ("c", "rc")]),
+                (f"{layer} 100 um loaded", middle,
+                 [to_substrate(capacitances(folder / f"line_{layer}_{LINE_LENGTHS[1]}.{mode}.spice"), "a")
+                  - to_substrate(capacitances(folder / f"line_{layer}_{LINE_LENGTHS[0]}.{mode}.spice"), "a")
+                  for mode in ("c", "rc")])):
+            if min(figures) <= 0:
+                raise CheckError(f"{label}: no capacitance to substrate")
+            deviations = [round(100 * (figure / kit - 1), 2) + 0.0 for figure in figures]
+            lines.append(f"| {label} | {kit:.3f} | {figures[0]:.3f} | {figures[1]:.3f} | "
+                         f"{deviations[0]:+.2f} % | {deviations[1]:+.2f} % |")
+
+    lines += ["", "Two loaded m1 lines of 100 um, 0.5 um apart, line a (fF).", "",
+              "| extraction | a to substrate | a to the other line | a in all |", "|---|---|---|---|"]
+    pair = {}
+    for mode in ("c", "rc"):
+        totals = capacitances(folder / f"pair_m1.{mode}.spice")
+        pair[mode] = (to_substrate(totals, "a"), totals.get(("a", "n"), 0.0))
+        if pair[mode][1] <= 0:
+            raise CheckError(f"pair_m1.{mode}: no capacitance between the lines")
+        lines.append(f"| {mode} | {pair[mode][0]:.3f} | {pair[mode][1]:.3f} | {sum(pair[mode]):.3f} |")
+    excess = pair["rc"][0] - pair["c"][0]
+    lines.append(f"\nrc less c to substrate: {excess:.3f} fF, against {pair['c'][1]:.3f} fF between the lines.")
+
+    lines += ["", "The drawn core, each net to vss (fF): rc less c against the net's capacitance to every other net.",
+              "", "| net | c to vss | rc to vss | rc / c | coupling, c | rc less c less coupling |",
+              "|---|---|---|---|---|---|"]
+    core = {mode: capacitances(folder / f"core.{mode}.spice") for mode in ("c", "rc")}
+    for name in CORE_NETS:
+        lumped, distributed = to_substrate(core["c"], name), to_substrate(core["rc"], name)
+        if lumped <= 0:
+            raise CheckError(f"core: {name} has no capacitance to vss")
+        others = coupling(core["c"], name)
+        lines.append(f"| {name} | {lumped:.2f} | {distributed:.2f} | {distributed / lumped:.2f} | {others:.2f} | "
+                     f"{round(distributed - lumped - others, 2) + 0.0:+.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def gate_record(folder, tech):
+    folder = Path(folder)
+    sheet = poly_sheet_resistance(tech)
+    lines = ["Generated by make gate-check from Magic rc extractions (scripts/extraction_structures.tcl) read by",
+             "scripts/extraction_check.py. Do not edit.", "",
+             f"One finger of L {FINGER_LENGTH} um, gate contacted at one end or at both, poly {sheet:g} ohm a square.",
+             "Resistance from the gate port to the transistor's gate terminal (ohm).", "",
+             "| W (um) | one end | both ends |", "|---|---|---|"]
+    points = {1: [], 2: []}
+    for width in FINGER_WIDTHS:
+        row = []
+        for ends in (1, 2):
+            path = folder / f"finger_{ends}_{width}.rc.spice"
+            ohms = resistance(path, "g", gate_node(path))
+            points[ends].append((width, ohms))
+            row.append(ohms)
+        lines.append(f"| {width} | {row[0]:.1f} | {row[1]:.1f} |")
+    channel = sheet / FINGER_LENGTH
+    lines += ["", "Growth with W (ohm/um) against the channel's poly R = R_sheet W / L taken in part:", "",
+              "| contact | extracted | R/2 | R/3 | R/4 | R/12 |", "|---|---|---|---|---|---|"]
+    for ends, label in ((1, "one end"), (2, "both ends")):
+        lines.append(f"| {label} | {slope(points[ends]):.2f} | {channel / 2:.2f} | {channel / 3:.2f} | "
+                     f"{channel / 4:.2f} | {channel / 12:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=("cap", "gate"))
+    parser.add_argument("folder", help="folder of the extracted structures")
+    parser.add_argument("out")
+    parser.add_argument("--tech", help="Magic tech file, by default sky130A's under $PDK_ROOT")
+    options = parser.parse_args(argv[1:])
+    Path(options.out).unlink(missing_ok=True)
+    tech = options.tech
+    if tech is None:
+        if "PDK_ROOT" not in os.environ:
+            raise SystemExit("extraction_check: PDK_ROOT is not set and no --tech is given")
+        tech = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    try:
+        text = (cap_record if options.record == "cap" else gate_record)(options.folder, tech)
+    except (CheckError, ReduceError, OSError) as problem:
+        raise SystemExit(f"extraction_check: {problem}")
+    Path(options.out).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
