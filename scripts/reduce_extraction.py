@@ -107,8 +107,8 @@ def split_device(line):
     nodes, params = [], {}
     for word in words[1:]:
         if "=" in word:
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
+            key, text = word.split("=", 1)
+            params[key.lower()] = text
         else:
             nodes.append(word)
     if len(nodes) < 2:
