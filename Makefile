@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check bias-record crossings layout-png plots nf-induced linearity main seq-sim seq-flow unit signoff test table review-hold clean
+.PHONY: all layout reduced cosim sizing nf-width vss-sweep lg-sweep reduction-check cap-check gate-check bias-record crossings layout-png plots nf-induced linearity main seq-sim seq-flow unit signoff test table review-hold clean
 
 all: cosim layout reduced sizing main
 
@@ -29,13 +29,17 @@ build/layout/%.mag: layout/%.tcl layout/lib/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || (cat $*.log && false)
 	test -f $@
 
-# the drawn core for the whole-circuit benches: signoff's rc extraction with its fingers merged and straps reduced
-reduced: build/reduced/lna_core.spice
+# the drawn core for the whole-circuit benches: signoff's rc extraction with its fingers merged and straps reduced,
+# and beside it the full extraction with the same gate correction, which the reduction is checked against. Both
+# take R/6 of channel poly off each finger's gate, which magic lumps at R/2 to each contacted end, so the fingers'
+# contacts need no option here.
+reduced: build/reduced/lna_core.spice build/reduced/lna_core_ref.spice
 
-build/reduced/lna_core.spice: build/layout/lna_core.mag ip/lna_core.spice scripts/reduce_extraction.py
+build/reduced/lna_core.spice build/reduced/lna_core_ref.spice &: build/layout/lna_core.mag ip/lna_core.spice scripts/reduce_extraction.py
 	mkdir -p build/reduced
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core > build/reduced/extract.log 2>&1 || (cat build/reduced/extract.log && false)
-	$(PYTHON) scripts/reduce_extraction.py ip/lna_core.spice build/extracted/lna_core.spice $@
+	$(PYTHON) scripts/reduce_extraction.py ip/lna_core.spice build/extracted/lna_core.spice build/reduced/lna_core.spice \
+	  --reference build/reduced/lna_core_ref.spice
 
 # lna_core as the benches take it against its full rc reference: bench reduction_check at every corner
 reduction-check: cosim layout reduced
@@ -45,6 +49,24 @@ reduction-check: cosim layout reduced
 	    $(SIGNOFF) sim signoff/suntap.toml reduction_check --corner $$corner --out build/records/reduction/$$corner \
 	      | grep '^reduction_check ' || exit 1; \
 	  done; } > doc/reduction_check.txt.tmp && mv doc/reduction_check.txt.tmp doc/reduction_check.txt
+
+# magic's c and rc extractions, as signoff runs them, of lines over field, a coupled pair, single fingers and the
+# drawn core, outside ci: capacitance to substrate against the kit's figures, and each finger's gate resistance
+EXTRACTION_CHECK := build/extraction_check
+$(EXTRACTION_CHECK)/done: scripts/extraction_structures.tcl build/layout/lna_core.mag
+	rm -rf $(EXTRACTION_CHECK) && mkdir -p $(EXTRACTION_CHECK)
+	for mode in c rc; do \
+	  ( cd $(EXTRACTION_CHECK) && MODE=$$mode LAYOUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/scripts/extraction_structures.tcl > $$mode.log 2>&1 < /dev/null ); \
+	  grep -q '^structures extracted' $(EXTRACTION_CHECK)/$$mode.log || { cat $(EXTRACTION_CHECK)/$$mode.log; exit 1; }; \
+	done
+	touch $@
+
+cap-check: $(EXTRACTION_CHECK)/done scripts/extraction_check.py
+	$(PYTHON) scripts/extraction_check.py cap $(EXTRACTION_CHECK) doc/cap_check.txt
+
+gate-check: $(EXTRACTION_CHECK)/done scripts/extraction_check.py
+	$(PYTHON) scripts/extraction_check.py gate $(EXTRACTION_CHECK) doc/gate_check.txt
 
 # datasheet pictures of the drawn blocks, from the GDS that signoff extract writes
 PYTHON_EXE ?= python3
