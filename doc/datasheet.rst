@@ -378,15 +378,16 @@ Drawn blocks
        fingers with a dummy at each end, straight resistors, a row of MIM capacitors
      - bias_start, start-up of the drawn bias alone
    * - tone_inj
-     - 181
-     - nfet and pfet rows on their rails, the 6 um series MIM beside them with its bottom plate on the switch side
-     - inj_z, series impedance of the switched injector
+     - 160
+     - pass switch, hold and the hold's ten-finger reference in one nfet row on the VSS rail, the reference's 8 um
+       pfet above them, the 6 um series MIM beside them with its bottom plate on the switch side
+     - inj_z and inj_off, series impedance of the injector when on and its capacitance on RFIN when off
 
 The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/CELL.toml``, which also holds each block
-to zero DRC errors and an LVS match. The three drawn blocks take 9,772 um² together, and the sequencer's placed and
+to zero DRC errors and an LVS match. The three drawn blocks take 9,751 um² together, and the sequencer's placed and
 routed block from the stock flow (bench seq_flow) takes a 60 x 60 um die, 3,600 um², with 810 um² of standard
 cells. The detector, baseline, comparator, decap and the on-chip Ld are not drawn, so no area is given for the
-macro as a whole; the 13,372 um² of the drawn parts is its lower bound. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
+macro as a whole; the 13,351 um² of the drawn parts is its lower bound. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
 doc/layout_tone_inj.png (``make layout-png``).
 
 .. image:: layout_lna_core.png
@@ -529,6 +530,11 @@ down-bonds, which a DC reading of ATB does not see. The detector settles within 
 
 The attenuation was centred near 20 dB with the schematic's gate inductor. Retuning Lg to 12.6 nH lowers the
 magnitude of the RF source path at 1.5 GHz and moves it to 20.8 dB at tt.
+
+With the injector off, its switch is open and the series capacitor's bottom plate floats. A weak-inversion nfet
+holds that node at VSS, with a tenth of the current of a 0.8 to 2.4 uA reference. RFIN then carries the series
+capacitor in series with the node's own capacitance, 9.0 to 9.8 fF over the corners (row inj_off of tone_inj,
+at most 70 fF, extracted).
 
 Comparator
 ----------

@@ -71,8 +71,8 @@ nfet_01v8 model carries no induced gate noise, and ngspice has no periodic noise
 comes from the extraction of its fingers. Adding van der Ziel's correlated gate noise to M1 raises NF at tt by
 0.03 dB (`make nf-induced`, doc/nf_induced.txt).
 
-The drawn blocks each end SIGNOFF PASS on their own configuration (zero DRC errors, LVS match, and one row on the
-block alone): lna_core 5,439 um², lna_bias 4,152 um², tone_inj 181 um².
+The drawn blocks each end SIGNOFF PASS on their own configuration (zero DRC errors, LVS match, and rows on the
+block alone): lna_core 5,439 um², lna_bias 4,152 um², tone_inj 160 um².
 
 The detector figures are read across the ATB load, which returns to the chip's VSS; against the board's ground ATB
 also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (doc/datasheet.rst). The project's
@@ -134,8 +134,8 @@ Liberty corners with a 5 % derate. The datasheet gives the model's ports and par
 signoff runs five planted faults, each a patch to a copy whose first lines say that it is a deliberate test bug:
 the bias's start-up device left out (must fail startup), the core's RF input wired to the bias line (must fail
 pass_fixed), the cascode bias resistor typed 7 um long instead of 27 um (must fail iip3, a figure of the model),
-the flags latched one cycle early (must fail seq_bench), and in tone_inj's own configuration the injector shunt's
-gate drawn on the wrong m3 track (must fail LVS).
+the flags latched one cycle early (must fail seq_bench), and in tone_inj's own configuration the riser from the
+injector's hold device drawn on its source stripe instead of its drain stripe (must fail LVS).
 
 ## Building and testing
 
