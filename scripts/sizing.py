@@ -25,7 +25,9 @@ S11_LIMIT_DB = -10.0
 # board and neighbours as the macro sees them
 PAD_RFIN = 100e-15
 PAD_LSRC = 100e-15
-INJECTOR = 70e-15
+# the off injector as extracted (9.0 to 9.8 fF), and the route from the pad (ip/suntap.spice)
+INJECTOR = 10e-15
+WIRE_RFIN = 2.9e-15
 DC_BLOCK = 22e-12
 Q_LG = 30.0
 Q_BOND = 20.0
@@ -228,7 +230,7 @@ def input_impedance(point, device, width, gate_resistance, ls, lg):
     omega = 2 * math.pi * F0
     ct = point["cgs1"] + device["cgso"] * width
     cgd = point["cgd1"] + device["cgdo"] * width
-    cp = PAD_RFIN + INJECTOR + point["cgb1"] + cgd * (1 + point["gm1"] / point["gm2"])
+    cp = PAD_RFIN + INJECTOR + WIRE_RFIN + point["cgb1"] + cgd * (1 + point["gm1"] / point["gm2"])
     source = 1 / (1 / (1j * omega * ls + omega * ls / Q_BOND) + 1j * omega * PAD_LSRC)
     branch = gate_resistance + 1 / (1j * omega * ct) + source * (1 + point["gm1"] / (1j * omega * ct))
     shunted = 1 / (1 / branch + 1j * omega * cp)
