@@ -99,12 +99,23 @@ proc guard_ring {x0 y0 x1 y1 gaps} {
     }
 }
 
+# via stack from m1 to m3 on a gate bar, 0.3 um wide so it fits between two stripes of m2, with cuts
+# along y as far as the given height allows
+proc gate_via {x y {height 0.4}} {
+    set d [expr {$height / 2.0}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - $d}] [expr {$x + 0.15}] [expr {$y + $d}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $d + 0.07}] [expr {$x + 0.13}] [expr {$y + $d - 0.07}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - $d + 0.06}] [expr {$x + 0.14}] [expr {$y + $d - 0.06}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - $d}] [expr {$x + 0.2}] [expr {$y + $d}]
+}
+
 # finger array of nf fingers of width w, 0.48 um apart, centred on (xc, yc)
 # the gate is an m1 plate on the source side and a narrow bar on the drain side, joined at both ends of the
-# array inside the guard ring; sources leave down to ybottom and drains up to ytop in m2, each stripe taken
-# to m2 on its own half of the finger so that drain and source m2 never run side by side
+# array inside the guard ring and by m3 straps across the array at the stripes listed in straps; sources
+# leave down to ybottom and drains up to ytop in m2, each stripe taken to m2 on its own half of the finger so
+# that drain and source m2 never run side by side
 # returns the half width, plate depth, bar height, ring half width, ring bottom and ring top
-proc finger_array {name nf w xc yc ybottom ytop band gaps} {
+proc finger_array {name nf w xc yc ybottom ytop band gaps straps} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w $w l 0.15 nf $nf guard 0]
     place $cell $name $xc $yc
@@ -115,18 +126,25 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps} {
     set top [expr {$h + 0.6}]
     set side [expr {$half + 1.15}]
 
-    # the generator contacts even fingers below and odd ones above; each other end is joined in poly to
-    # its neighbour's contact, which keeps the gate's poly short and its network free of long poly bars
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$xc - $half + ($j + 0.5) * 0.48}]
-        set s [expr {$j % 2 == 0 ? 1 : -1}]
+    # the generator contacts even fingers below and odd ones above; a poly bar across each end of the
+    # array and a contact at each finger's other end put every finger's both ends on metal
+    set first [expr {$xc - $half + 0.24}]
+    set last [expr {$xc + $half - 0.24}]
+    foreach s {1 -1} {
         set y0 [expr {$yc + $s * ($h + 0.11)}]
-        set y1 [expr {$yc + $s * ($h + 0.26)}]
-        if {$j < $nf - 1} {
-            rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.48}] $y1
-        } else {
-            rect poly [expr {$x - 0.48}] $y0 [expr {$x + 0.075}] $y1
-        }
+        set y1 [expr {$yc + $s * ($h + 0.44)}]
+        rect poly [expr {$first - 0.165}] $y0 [expr {$last + 0.165}] $y1
+        set y0 [expr {$yc + $s * ($h + 0.19)}]
+        set y1 [expr {$yc + $s * ($h + 0.36)}]
+        rect locali [expr {$first - 0.165}] $y0 [expr {$last + 0.165}] $y1
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$first + $j * 0.48}]
+        set s [expr {$j % 2 == 0 ? 1 : -1}]
+        set y0 [expr {$yc + $s * ($h + 0.19)}]
+        set y1 [expr {$yc + $s * ($h + 0.36)}]
+        rect polycont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     }
 
     # gate in m1
@@ -134,6 +152,17 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps} {
     rect metal1 [expr {$xc - $side}] [expr {$yc + $h + 0.16}] [expr {$xc + $side}] [expr {$yc + $top}]
     foreach s {1 -1} {
         rect metal1 [expr {$xc + $s * ($half + 0.35)}] [expr {$yc - $plate}] [expr {$xc + $s * $side}] [expr {$yc + $top}]
+    }
+
+    # straps from the bar down to the plate, each landing between two source stripes
+    set ybar [expr {$yc + $h + 0.38}]
+    set yplate [expr {$yc - $plate + 0.5}]
+    foreach i $straps {
+        set x [expr {$xc - $half + $i * 0.48}]
+        gate_via $x $ybar
+        gate_via [expr {$x + 0.48}] $yplate [expr {$band - 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$yplate - 0.2}] [expr {$x + 0.2}] [expr {$ybar + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$yplate - $band / 2.0 + 0.1}] [expr {$x + 0.68}] [expr {$yplate + $band / 2.0 - 0.1}]
     }
 
     # guard ring 0.6 um outside the gate, up to m2 on both sides
@@ -179,8 +208,8 @@ if {[catch {
     set casn0 4.0
     set y2 14.3
     set out0 20.4
-    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.0 {{left -3.2 -2.12}}]
-    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {{top 29.01 30.09}}]
+    set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.0 {{left -3.2 -2.12}} {12 36 60 84 108}]
+    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {{top 29.01 30.09}} {}]
     set ring1 [lindex $m1 3]
     set ring2 [lindex $m2 3]
 
