@@ -25,16 +25,6 @@ proc strap {x0 y0 x1 y1} {
     rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# via stack from m1 to m4
-proc stack {x0 y0 x1 y1} {
-    foreach layer {metal1 metal2 metal3 metal4} {
-        rect $layer $x0 $y0 $x1 $y1
-    }
-    foreach layer {via1 via2 via3} {
-        rect $layer [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-    }
-}
-
 # guard ring in tap diffusion, strapped in m1 and cut where a gate wire leaves
 # gaps lists {side from to}, side being left, right, bottom or top
 # the contacts come in short groups: contacts all along the ring gave every finger's body a resistor to
@@ -207,9 +197,13 @@ if {[catch {
     set lsrc0 -8.2
     set casn0 4.0
     set y2 14.3
+    set m2_straps {}
+    for {set i 4} {$i < 120} {incr i 8} {
+        lappend m2_straps $i
+    }
     set out0 20.4
     set m1 [finger_array xm1 120 4 0 0 [expr {$lsrc0 + 4.0}] $casn0 1.0 {{left -3.2 -2.12}} {12 36 60 84 108}]
-    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {{top 29.01 30.09}} {}]
+    set m2 [finger_array xm2 120 8 0 $y2 [expr {$casn0 + 4.0}] $out0 1.0 {} $m2_straps]
     set ring1 [lindex $m1 3]
     set ring2 [lindex $m2 3]
 
@@ -239,8 +233,7 @@ if {[catch {
     rect via2 17.1 [expr {$yt + 0.2}] 26.9 [expr {$yt + 1.2}]
 
     # cascode gate decoupling, 2 x 2 plates of 20 um
-    # the bottom plates are joined in m3 and keep 1.2 um from unrelated m3,
-    # and the top plates' m4 columns are joined by a bar 0.3 um beyond the bottom plates' m4
+    # the bottom plates are joined in m3 and keep 1.2 um from unrelated m3
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w 20 l 20 nx 2 ny 2]
     set xm -9.5
@@ -248,18 +241,25 @@ if {[catch {
     place $cell xcvcas $xm $ym
     rect metal3 [expr {$xm - 0.6}] [expr {$ym - 21.0}] [expr {$xm + 0.6}] [expr {$ym + 21.0}]
     rect metal3 [expr {$xm - 22.46}] [expr {$ym - 0.6}] [expr {$xm + 22.46}] [expr {$ym + 0.6}]
+
+    # vcas in an m4 sheet over m2's straps, with one 6 um bridge over the rfout strap to each column of
+    # top plates, so the sheet stays off most of rfout. The bridges stop 0.4 um short of the bottom plates'
+    # m4, which ends level with the columns.
+    rect metal4 -28.8 [expr {$y2 - 5.0}] 28.8 [expr {$y2 + 4.8}]
     foreach column {-12.26 10.8} {
-        rect metal4 [expr {$xm + $column - 0.26}] [expr {$ym + 21.6}] [expr {$xm + $column + 0.26}] [expr {$ym + 22.5}]
+        set x [expr {$xm + $column}]
+        rect metal4 [expr {$x - 3.0}] [expr {$y2 + 4.8}] [expr {$x + 3.0}] [expr {$ym - 22.0}]
+        rect metal4 [expr {$x - 0.26}] [expr {$ym - 22.3}] [expr {$x + 0.26}] [expr {$ym - 21.6}]
     }
-    set xv 29.15
-    rect metal4 [expr {$xm - 12.52}] [expr {$ym + 21.9}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
+    foreach i $m2_straps {
+        set x [expr {-28.8 + $i * 0.48}]
+        for {set y [expr {$y2 - 3.5}]} {$y < $y2 + 4.0} {set y [expr {$y + 1.0}]} {
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
 
     # vdd from the bottom plates over to the load resistor
     rect metal3 [expr {$xm + 22.0}] [expr {$yt - 0.3}] 26.98 [expr {$yt + 1.3}]
-
-    # vcas from the m2 gate loop through its ring up to the top plates' bar
-    rect metal1 $xv [expr {$y2 + 4.6}] [expr {$xv + 0.8}] [expr {$ym + 22.5}]
-    stack $xv [expr {$ym + 21.5}] [expr {$xv + 1.0}] [expr {$ym + 22.5}]
 
     # vss rails on both sides, fed from the guard rings
     foreach side {1 -1} {
@@ -275,7 +275,7 @@ if {[catch {
     pin lsrc 2 metal2 -1.0 [expr {$lsrc0 + 1.0}] 1.0 [expr {$lsrc0 + 3.0}]
     pin rfout 3 metal2 -1.0 [expr {$out0 + 1.0}] 1.0 [expr {$out0 + 3.0}]
     pin vbg 4 metal1 -35.795 [expr {$yr + 20.7}] -35.205 [expr {$yr + 22.3}]
-    pin vcas 5 metal1 $xv [expr {$y2 + 7.0}] [expr {$xv + 0.8}] [expr {$y2 + 9.0}]
+    pin vcas 5 metal4 26.0 [expr {$y2 + 2.0}] 28.0 [expr {$y2 + 4.0}]
     pin vdd 6 metal3 [expr {$xm + 22.5}] [expr {$yt - 0.3}] 14.0 [expr {$yt + 1.3}]
     pin vss 7 metal2 31.35 4.0 33.35 6.0
     pin casn 0 metal2 -1.0 [expr {$casn0 + 1.0}] 1.0 [expr {$casn0 + 3.0}]
