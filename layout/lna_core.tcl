@@ -25,10 +25,8 @@ proc strap {x0 y0 x1 y1} {
     rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# guard ring in tap diffusion, strapped in m1 and cut where a gate wire leaves
+# guard ring in tap diffusion, contacted all along and strapped in m1, cut where a gate wire leaves
 # gaps lists {side from to}, side being left, right, bottom or top
-# the contacts come in short groups: contacts all along the ring gave every finger's body a resistor to
-# each of them, which the simulator then had to factor as one dense block
 proc guard_ring {x0 y0 x1 y1 gaps} {
     rect psubdiff [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y0 + 0.085}]
     rect psubdiff [expr {$x0 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
@@ -61,30 +59,23 @@ proc guard_ring {x0 y0 x1 y1 gaps} {
             set start [lindex $cut 1]
         }
 
-        # contact groups of 0.8 um every 2.4 um, none in a gap
-        set count [expr {int(($to - $from - 1.2) / 2.4) + 1}]
-        set first [expr {($from + $to) / 2.0 - ($count - 1) * 1.2}]
-        for {set k 0} {$k < $count} {incr k} {
-            set a [expr {$first + $k * 2.4 - 0.4}]
-            set b [expr {$a + 0.8}]
-            set clear 1
-            foreach cut $cuts {
-                if {$b > [lindex $cut 0] - 0.3 && $a < [lindex $cut 1] + 0.3} {
-                    set clear 0
+        # contacts all along, clear of the gaps, the corners left to the bottom and top sides
+        set end [expr {$side in {left right} ? 0.35 : 0.1}]
+        set start [expr {$from + $end}]
+        foreach cut [concat $cuts [list [list [expr {$to - $end + 0.3}] 0]]] {
+            set stop [expr {[lindex $cut 0] - 0.3}]
+            if {$stop - $start >= 0.17} {
+                if {$side eq "left" || $side eq "right"} {
+                    rect locali [expr {$c - 0.085}] [expr {$start - 0.08}] [expr {$c + 0.085}] [expr {$stop + 0.08}]
+                    rect psubdiffcont [expr {$c - 0.085}] $start [expr {$c + 0.085}] $stop
+                    rect viali [expr {$c - 0.085}] $start [expr {$c + 0.085}] $stop
+                } else {
+                    rect locali [expr {$start - 0.08}] [expr {$c - 0.085}] [expr {$stop + 0.08}] [expr {$c + 0.085}]
+                    rect psubdiffcont $start [expr {$c - 0.085}] $stop [expr {$c + 0.085}]
+                    rect viali $start [expr {$c - 0.085}] $stop [expr {$c + 0.085}]
                 }
             }
-            if {!$clear} {
-                continue
-            }
-            if {$side eq "left" || $side eq "right"} {
-                rect locali [expr {$c - 0.085}] [expr {$a - 0.08}] [expr {$c + 0.085}] [expr {$b + 0.08}]
-                rect psubdiffcont [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
-                rect viali [expr {$c - 0.085}] $a [expr {$c + 0.085}] $b
-            } else {
-                rect locali [expr {$a - 0.08}] [expr {$c - 0.085}] [expr {$b + 0.08}] [expr {$c + 0.085}]
-                rect psubdiffcont $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
-                rect viali $a [expr {$c - 0.085}] $b [expr {$c + 0.085}]
-            }
+            set start [expr {[lindex $cut 1] + 0.3}]
         }
     }
 }
@@ -166,7 +157,7 @@ proc finger_array {name nf w xc yc ybottom ytop band gaps straps} {
     }
     guard_ring [expr {$xc - $ring}] [expr {$yc + $ring0}] [expr {$xc + $ring}] [expr {$yc + $ring1}] $cuts
     foreach s {1 -1} {
-        rect via1 [expr {$xc + $s * $ring - 0.13}] [expr {$yc - 1.35}] [expr {$xc + $s * $ring + 0.13}] [expr {$yc + 1.35}]
+        rect via1 [expr {$xc + $s * $ring - 0.13}] [expr {$yc - 1.6}] [expr {$xc + $s * $ring + 0.13}] [expr {$yc + $ring1 - 0.5}]
     }
 
     # source and drain stripes
@@ -265,9 +256,9 @@ if {[catch {
     foreach side {1 -1} {
         set x0 [expr {$side * 31.35}]
         set x1 [expr {$side * 33.35}]
-        rect metal2 $x0 -1.6 $x1 [expr {$y2 + 1.6}]
-        rect metal2 [expr {$side * ($ring1 - 0.13)}] -1.4 $x0 1.4
-        rect metal2 [expr {$side * ($ring2 - 0.13)}] [expr {$y2 - 1.4}] $x0 [expr {$y2 + 1.4}]
+        rect metal2 $x0 -1.6 $x1 [expr {$y2 + 4.7}]
+        rect metal2 [expr {$side * ($ring1 - 0.13)}] -1.6 $x0 2.7
+        rect metal2 [expr {$side * ($ring2 - 0.13)}] [expr {$y2 - 1.6}] $x0 [expr {$y2 + 4.7}]
     }
 
     # ports in the schematic's order, and casn for the self-test probe
