@@ -15,9 +15,11 @@ xsupply supply vdd board_vdd
 xgnd vss board_vss
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 
-* lna_core on vbg: gate-bias resistor into m1's gate
+* lna_core on vbg: gate-bias resistor into m1's gate, and the replica stack as ip/lna_core.spice has it
 xrbias vbg gate vss sky130_fd_pr__res_high_po w=0.69 l=41
 xm1 vss gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38
+xrep2 vbg vcas nrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=9.28 as=4.64 pd=66.32 ps=33.16
+xrep1 nrep vbg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * lna_core on vcas: m2's gate and the decoupling to vdd
 xm2 vss vcas vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=240 ad=139.2 as=140.36 pd=1029.6 ps=1038.18

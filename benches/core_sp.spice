@@ -15,10 +15,8 @@ xgnd vss board_vss
 
 vsupply supply 0 {vdd}
 
-* vbg from an m1 replica at 1/40 width under an m2 replica, as lna_bias draws it
-ibg vdd vbg dc 232u
-xrep2 vbg vcas nrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xrep1 nrep vbg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* vbg from the core's own replica stack, fed with lna_bias's four units
+ibg vdd vbg dc {232u*4/3}
 xcvbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vcas from one m2 finger at the replica's current density on lna_bias's 13 kohm

@@ -28,10 +28,8 @@ xstart2 st vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.12
 xstart3 st nbias vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstart1 pbias st vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m1 and m2 replica at 1/40 width and 3 units of current, stacked so the m1 replica sees m1's drain voltage
-xmp3 vbg pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xrep2 vbg vcas nrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xrep1 nrep vbg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* current for the replica stack in lna_core, 4 units into 16 um of m1 replica, so m1's current density
+xmp3 vbg pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xcvbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * cascode bias, one m2 finger at m2 density on 13 kohm, which sets m1's drain-source voltage near 0.5 V

@@ -11,6 +11,16 @@ xm1 casn rfin lsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=69.6 as=70
 * 8 um fingers halve the devices that an extraction hands to every bench, at 1.8 ohm of gate resistance
 xm2 rfout vcas casn vss sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=120 ad=139.2 as=141.52 pd=994.8 ps=1011.38
 
+* replica stack for lna_bias, m1 and m2 at 1/30 width, two fingers at each end of their arrays
+* the m2 replica holds the m1 replica at m1's drain voltage
+xrep2 vbg vcas nrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=9.28 as=4.64 pd=66.32 ps=33.16
+xrep1 nrep vbg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
+
+* dummies between each replica and its array, gates on vss; the outer m1 dummies are shorted and left out
+xdm1 lsrc vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdm2 casn vss vbg vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xdm3 vbg vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
 * cascode gate decoupling, 3.2 pF in four 20 um plates, since the kit's generator stops at 30 um
 * returned to vdd, not vss: with vss on its down-bonds this gives 0.8 to 1.1 dB more s11 margin at 0.5 nH
 xcvcas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -40,7 +40,7 @@ box values 0 0 0 0
 # devices from the kit's generators
 set nunit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 viagb 100]
 set nstart [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 viagb 100]
-set parray [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 28 viagt 100]
+set parray [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 32 viagt 100]
 set pdet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2.2 l 1 nf 1 viagt 100]
 set pstart [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8 nf 1 viagt 100]
 set resistor_length [dict create rref 3.4 rc3 10 rcas 27]
@@ -58,7 +58,7 @@ set yrail [expr {$ynmos - 2.835}]
 set yvdd [expr {$ypmos + 3.375}]
 
 set track [dict create]
-set order {pbias nrep ncas nc3 nref n2d n1d vbd vcas vbg vcn nbias st}
+set order {pbias ncas nc3 nref n2d n1d vbd vcas vbg vcn nbias st}
 foreach net $order {
     dict set track n $net [expr {$ynmos + 3.4 + 0.8 * [lsearch $order $net]}]
 }
@@ -94,15 +94,6 @@ set row {
     xmc3 vcn nc3 vcn
     xmc3 vcn nc3 vcn
     xcas vcas ncas vcas
-    xrep2 vbg nrep vcas
-    xrep2 vbg nrep vcas
-    xrep2 vbg nrep vcas
-    xrep2 vbg nrep vcas
-    xrep2 vbg nrep vcas
-    xrep2 vbg nrep vcas
-    xrep1 nrep vss vbg
-    xrep1 nrep vss vbg
-    xrep1 nrep vss vbg
     xdetrep vbd vss vbd
     xstart1 pbias vss st
 }
@@ -166,15 +157,15 @@ foreach group $groups {
         set xtap [expr {$first + 1.05}]
         set left [expr {$first - 0.9}]
     }
-    set right [expr {$last + 0.9}]
+    set right [expr {max($last + 0.9, $xtap + 0.13)}]
     rect m1 $left [expr {$y + $half + 0.16}] $right [expr {$y + $half + 0.48}]
     rect m1 $left [expr {$y - $half - 0.48}] $right [expr {$y - $half - 0.16}]
     via1 $xtap [expr {$y + $half + 0.32}]
     stub n $gate $xtap [expr {$y + $half + 0.32}]
 }
 
-# vss rail over the bottom rings
-hwire m1 $yrail 5.75 [expr {$xnmos_end + 0.3}] 0.33
+# vss rail over the bottom rings, on to the resistors' vss ends
+hwire m1 $yrail 5.75 [expr {max($xnmos_end + 0.3, 59.8)}] 0.33
 via1 $xvss $yrail
 
 # pmos row: start-up pfet, the mirror array, the detector bias pfet
@@ -190,15 +181,16 @@ rect m1 [expr {$xvss - 0.13}] [expr {$ystart2 - 0.735}] [expr {$xvss + 0.13}] [e
 via1 $xvss [expr {$ystart2 - 0.575}]
 vwire m2 $xvss $yrail [expr {$ystart2 - 0.575}]
 
-# 28 fingers of 5 um sharing one diffusion, a dummy at each end
+# 32 fingers of 5 um sharing one diffusion, a dummy at each end
 # each drain stripe feeds two fingers, in an order symmetric about mp4's stripe:
-# mp3 (vbg) 6 stripes, mp1 (nbias) 2, mp2 (pbias) 2, mp6 (vcn) 2, mp4 (vcas) 1
-set xarray 33.8
+# mp3 (vbg) 8 stripes, mp1 (nbias) 2, mp2 (pbias) 2, mp6 (vcn) 2, mp4 (vcas) 1
+set xarray 36.38
+set xleft [expr {$xarray - 20.64}]
 place $parray xmp $xarray $ypmos
-set drains {vbg nbias vbg pbias vbg vcn vcas vcn vbg pbias vbg nbias vbg}
-for {set k 0} {$k <= 28} {incr k} {
-    set xs [expr {$xarray - 18.06 + 1.29 * $k}]
-    if {$k % 2 == 0 && $k >= 2 && $k <= 26} {
+set drains {vbg nbias vbg pbias vbg vcn vbg vcas vbg vcn vbg pbias vbg nbias vbg}
+for {set k 0} {$k <= 32} {incr k} {
+    set xs [expr {$xleft + 1.29 * $k}]
+    if {$k % 2 == 0 && $k >= 2 && $k <= 30} {
         set net [lindex $drains [expr {$k / 2 - 1}]]
         via1 $xs [expr {$ypmos - 2.32}]
         stub p $net $xs [expr {$ypmos - 2.32}]
@@ -208,19 +200,19 @@ for {set k 0} {$k <= 28} {incr k} {
         via1 $xs $yvdd
     }
 }
-set first [expr {$xarray - 17.415 + 1.29}]
-set last [expr {$xarray - 17.415 + 1.29 * 26}]
+set first [expr {$xleft + 0.645 + 1.29}]
+set last [expr {$xleft + 0.645 + 1.29 * 30}]
 rect m1 [expr {$first - 0.48}] [expr {$ypmos + 2.705}] [expr {$last + 0.48}] [expr {$ypmos + 3.025}]
 rect m1 [expr {$first - 0.48}] [expr {$ypmos - 3.025}] [expr {$last + 0.48}] [expr {$ypmos - 2.705}]
-set xtap [expr {$xarray - 18.06 + 1.29 * 13}]
+set xtap [expr {$xleft + 1.29 * 15}]
 via1 $xtap [expr {$ypmos - 2.865}]
 stub p pbias $xtap [expr {$ypmos - 2.865}]
-foreach k {0 27} {
-    set xg [expr {$xarray - 17.415 + 1.29 * $k}]
+foreach k {0 31} {
+    set xg [expr {$xleft + 0.645 + 1.29 * $k}]
     rect m1 [expr {$xg - 0.48}] [expr {$ypmos + 2.705}] [expr {$xg + 0.48}] [expr {$ypmos + 3.445}]
 }
 
-set xmp5 54.3
+set xmp5 59.46
 set ymp5 [expr {$ypmos + 1.4}]
 place $pdet xmp5 $xmp5 $ymp5
 via1 [expr {$xmp5 - 0.645}] [expr {$ymp5 - 0.92}]
@@ -234,7 +226,7 @@ stub p pbias $xmp5 [expr {$ymp5 - 1.45}]
 
 # one well and one vdd rail for the row
 rect nwell [expr {$xstart2 - 4.98}] [expr {$ypmos - 3.595}] [expr {$xmp5 + 1.48}] [expr {$ypmos + 3.595}]
-rect m1 [expr {$xstart2 - 4.69}] [expr {$ypmos + 3.215}] 58.0 [expr {$ypmos + 3.535}]
+rect m1 [expr {$xstart2 - 4.69}] [expr {$ypmos + 3.215}] 63.2 [expr {$ypmos + 3.535}]
 
 # resistors lie straight along x in a band under the nmos row, signal ends on the right
 set xright 65.8
@@ -264,11 +256,11 @@ foreach {x ytop} {13.05 22.4 38.25 21.4} {
     via2 $x $yrail
     via1 $x $yrail
 }
-via1 57.5 $yvdd
-via2 57.5 $yvdd
-via3 57.5 $yvdd
-rect m3 57.25 [expr {$yvdd - 0.25}] 57.75 [expr {$yvdd + 0.25}]
-vwire m4 57.5 21.7 $yvdd 0.4
+via1 62.7 $yvdd
+via2 62.7 $yvdd
+via3 62.7 $yvdd
+rect m3 62.45 [expr {$yvdd - 0.25}] 62.95 [expr {$yvdd + 0.25}]
+vwire m4 62.7 21.7 $yvdd 0.4
 vwire m3 68.5 22.3 [dict get $track n pbias] 0.4
 dict lappend reach "n pbias" 68.5
 
