@@ -83,15 +83,13 @@ proc head_to_via {x xs y0 y1} {
     rect via1 [expr {$xs - 0.13}] [expr {$y0 + 0.03}] [expr {$xs + 0.13}] [expr {$y1 - 0.03}]
 }
 
-# one diffusion of 128 fingers of width w, 0.48 um apart, centred on (0, yc): the main device in fingers 4
-# to 123, a two-finger replica in 1 and 2 and in 125 and 126, dummies in 0, 3, 124 and 127
-# the main gate is an m1 plate on the source side and a narrow bar on the drain side, joined by m3 straps
-# across the array at the stripes listed in straps; sources leave down to ybottom and drains up to ytop in
-# m2, each stripe taken to m2 on its own half of the finger so that drain and source m2 never run side by
-# side
-# kind input: replica gate on vbg taken down in m2 from stripes 2 and 126, replica drain (nrep) up, sources
-# and dummies on vss; kind cascode: replica gate on vcas taken up to m3 at stripes 2 and 126, replica drains
-# (vbg) up, source (nrep) down, dummy gates on vss
+# one diffusion of 128 fingers of width w, 0.48 um apart, centred on (0, yc): the main device in fingers 4 to
+# 123, its replica in 1, 2, 125 and 126, dummies in 0, 3, 124 and 127
+# The main gate is an m1 plate on the source side and a narrow bar on the drain side, joined by m3 straps at
+# the stripes listed. Sources leave down to ybottom and drains up to ytop in m2, each stripe taken to m2 on its
+# own half of the finger so that drain and source m2 never run side by side.
+# kind input: replica gate (vbg) down in m2 at stripes 2 and 126, nrep up, the rest of both ends on vss
+# kind cascode: replica gate (vcas) up to m3 at stripes 2 and 126, vbg up, nrep down
 # returns the ring half width, ring bottom and ring top
 proc finger_array {name kind w yc ybottom ytop straps} {
     set nf 128
@@ -112,9 +110,9 @@ proc finger_array {name kind w yc ybottom ytop straps} {
         set xf($i) [expr {$xs($i) + 0.24}]
     }
 
-    # the generator contacts even fingers below and odd ones above; a poly bar across each end of a
-    # group joins its fingers, and inside the main device every finger's other end gets a contact too
-    # a bar ends at a finger that has no contact there, to keep clear of the next group's contact
+    # The generator contacts even fingers below and odd ones above. A poly bar across each end of a group
+    # joins its fingers, and inside the main device every finger's other end gets a contact too. A bar ends
+    # at the edge of a finger that has no contact there, which keeps it 0.24 um from the next group's contact.
     foreach group {{1 2} {4 123} {125 126}} {
         lassign $group a b
         foreach s {1 -1} {
@@ -174,11 +172,11 @@ proc finger_array {name kind w yc ybottom ytop straps} {
     }
     array set role $ends
     for {set i 0} {$i <= $nf} {incr i} {
-        set x $xs($i)
-        set s [expr {$role($i) in {down short_down} ? -1 : 1}]
         if {$role($i) eq "none"} {
             continue
         }
+        set x $xs($i)
+        set s [expr {$role($i) in {down short_down} ? -1 : 1}]
         rect metal1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.08)}]
         rect via1 [expr {$x - 0.13}] [expr {$yc + $s * 0.04}] [expr {$x + 0.13}] [expr {$yc + $s * ($h - 0.12)}]
         if {$s < 0} {
@@ -233,10 +231,10 @@ proc finger_array {name kind w yc ybottom ytop straps} {
 
         # replica gate up to m3 from fingers 1 and 125
         foreach j {1 125} {
-            head_to_via $xf($j) $xs([expr {$j + 1}]) $above0 $above1
             set x $xs([expr {$j + 1}])
             set y [expr {($above0 + $above1) / 2.0}]
-            gate_via $x $y 0.4
+            head_to_via $xf($j) $x $above0 $above1
+            gate_via $x $y
             rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.5}]
         }
     }
