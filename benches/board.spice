@@ -2,7 +2,7 @@
 * node 0 is the board's ground; the macro's VSS returns to it through board_vss
 
 * off-chip gate inductor, one value for every corner
-.param lg=12.6n
+.param lg=13.6n
 .param lbond=0.75n
 .param lvss=0.2n
 .param f0=1.5g
