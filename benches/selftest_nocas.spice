@@ -1,4 +1,4 @@
-SUNTAP self-test with the cascode bias removed after calibration
+SUNTAP self-test with the cascode bias removed after calibration and a check of the calibrated level
 
 * the default sparse solver: klu, 10 % faster here, stopped the ff_cold 0.5 nH self-test with a time step too
 * small at 185 ns (doc/failures.rst)
@@ -65,7 +65,7 @@ shold xdut.hold holdsrc holdctl 0 holdswitch
 
 .control
 set num_threads=1
-save v(supply) v(rfin) v(rfout) v(atb) v(atb_load) v(pass) v(fail) v(test_en) v(xdut.inj_en)
+save v(supply) v(rfout) v(atb) v(atb_load) v(pass) v(fail) v(test_en) v(xdut.inj_en)
 let f0 = 1.5e9
 
 * calibration on the healthy core at the tester's fixed level
@@ -106,6 +106,33 @@ end
 set fixed_dbm = $&tone_dbm
 set fixed_cal = $&tone_cal
 
+* the calibrated level on the healthy core, read at RFOUT as in selftest. With M2 off RFOUT carries nothing, and
+* RFIN is no stand-in for it, because the injector loads RFIN more when on than when off.
+alter @vatone[pwl] = [ 0 $fixed_cal 440e-9 $fixed_cal 440.1e-9 $fixed_cal ]
+tran 20p 350n 0 20p
+let vhalf = v(supply)[0]/2
+let first_cond = v(test_en) gt vhalf
+let first_from = 0
+.include lib/first.inc
+let t_enable = first
+let first_cond = v(xdut.inj_en) gt vhalf
+let first_from = t_enable
+.include lib/first.inc
+let t_inject = first
+
+let sig = v(rfout)
+let amp_from = 8e-9
+let amp_to = amp_from + 30/f0
+.include lib/amp.inc
+let tone_ref = amp
+let amp_from = t_inject + 40e-9
+let amp_to = amp_from + 60/f0
+.include lib/amp.inc
+let tone_amp = amp
+let tone_gen = $fixed_cal
+.include lib/tone.inc
+set core_dbm = $&tone_dbm
+
 * cascode bias removed, first sequence at the calibrated level, second at the fixed level
 alter rnocas 10
 alter @vatone[pwl] = [ 0 $fixed_cal 440e-9 $fixed_cal 440.1e-9 $&fixed_emf ]
@@ -120,19 +147,7 @@ let first_from = t_enable
 .include lib/first.inc
 let t_inject = first
 
-* with M2 off RFOUT carries nothing, so the core input is compared with the RF port at RFIN
-let sig = v(rfin)
-let amp_from = 8e-9
-let amp_to = amp_from + 30/f0
-.include lib/amp.inc
-let tone_ref = amp
-let amp_from = t_inject + 40e-9
-let amp_to = amp_from + 60/f0
-.include lib/amp.inc
-let tone_amp = amp
-let tone_gen = $fixed_cal
-.include lib/tone.inc
-let tone_core_dbm = tone_dbm
+let tone_core_dbm = $core_dbm
 
 let det_inj = t_inject
 .include lib/detector.inc

@@ -130,6 +130,40 @@ Attenuation measured with both generators on
    and atten.inc printed a figure. Each run now checks that only its own generator is driven and otherwise prints
    nothing.
 
+Off injector on RFIN
+   With the series MIM's bottom plate held at VSS by a 60 ohm shunt, RFIN carried the whole MIM: 69 to 91 fF over
+   the corners (bench inj_z of signoff/tone_inj.toml), against a 70 fF budget, at about 0.03 dB of S11 a fF at
+   ss_cold. The plate now floats when the injector is off, held at VSS by a weak-inversion device, so RFIN sees the
+   MIM in series with the plate's few fF: 9.0 to 9.8 fF. The attenuation moved by under 0.1 dB, and with Lg
+   re-centred from 12.6 to 13.6 nH the worst S11 is -13.27 dB (ss_cold, 0.5 nH).
+
+Core-input level read at RFIN
+   With the cascode bias removed RFOUT carries nothing, so bench selftest_nocas compared the tone with the RF port
+   at RFIN. With the injector's plate floating when off, the injector loads RFIN by about 70 fF more when on than
+   when off, so the tone (injector on) and the RF-port reference (injector off) met different input networks, and
+   the comparison read -30.4 to -30.8 dBm at the calibrated level (tt, 1 nH: -30.74 dBm), past the 0.5 dB within
+   which a row figure is printed. The old injector loaded RFIN alike in both states (-29.88 dBm there). The bench now
+   runs the calibrated level once more on the healthy core and reads it at RFOUT, as selftest does (-30.00 dBm at
+   tt, 1 nH), before it removes the cascode bias.
+
+Long hold device read too well
+   The kit's model treats the channel as one lumped element, so a 0.42/8 nfet gated on VDD as the plate's hold read
+   about 10 uS of loss at RFIN as one device. Split into 16 series segments it read 30 uS, because the channel acts
+   as a distributed RC line whose loss does not fall with length. The hold is a short device in weak inversion.
+
+Plate held by leakage alone
+   With no hold the plate's operating point sat at 0.45 to 1.4 V, set by the pass switch pfet's n-well junction and
+   gmin, and switching the injector on would kick RFIN. The pass switch is one nfet (the pad and the plate sit at
+   0 V, where the pfet never conducted), and the hold carries a tenth of a 0.8 to 2.4 uA reference.
+
+Hold current spread
+   A 4/0.15 diode against a 0.42/0.15 hold gave ratios of 1/29 to 1/126 over the corners (narrow-width threshold
+   shift and DIBL in weak inversion). The diode and the hold are identical 0.5/0.5 fingers, ten against one.
+
+Fingers on a bin edge
+   ngspice found no model for W=4.2 nf=10 or W=2.1 nf=5 ("could not find a valid modelname", with ngbehavior=hsa
+   too), because the finger width sits on the 0.42 um bin edge. The fingers are 0.5 um wide.
+
 Comparator
 ----------
 
@@ -353,6 +387,93 @@ Pfet well over the shunt's p-well in tone_inj
    "Can't overlap those layers" error at x 4.34 um, y 7.48 to 7.84 um, where the n-well drawn over the pfet row
    reached 20 nm into the p-well that the generator draws around the two-finger shunt. The shunt is placed
    0.1 um further right, and the run is clean.
+
+Faithful extraction of the core
+-------------------------------
+
+The figures in these notes come from ``signoff sim`` runs of bench sp, noise or reduction_check of
+signoff/suntap.toml at one corner, and from ``make cap-check`` and ``make gate-check``.
+
+Reduction read S11 too good
+   The first reduction gave each terminal group its own resistor to its net's main node and wrote each merged
+   device as W=480 nf=120. M1 and M2 share all 120 substrate nodes, so their body return was doubled and
+   decoupled; the four vcas plates share one m1 line, which it put in parallel; and the kit's nfet_01v8 carries
+   50 ohm body resistors an instance (rbodymod 1) that ngspice does not scale by nf, so the merged device's body
+   network was 120 times too resistive. Together they read S11 0.6 to 1.0 dB too good, and with the locked row
+   judged on that netlist S11 at ss_cold with the 0.5 nH bond wire was -9.67 dB on a faithful one (ss_hot
+   -9.83 dB), against -10.93 dB on the benches. scripts/reduce_extraction.py now joins groups whose node sets
+   meet, reduces each strap mesh onto its main node and all its groups at once (each group's current shared
+   equally among its terminals, so each pair of groups gets a resistor of its own, and equal fingers give the same
+   result as a Kron reduction), and writes a merged device as one finger with m and mult equal to its finger
+   count. The full extraction with each net's capacitance on its pin is written beside it, and bench
+   reduction_check holds the two within 0.2 dB of S11 and 0.05 of K at every corner and both bond-wire ends.
+   Shorting each group's terminals into one node instead read S11 0.09 dB off the reference at ss_cold.
+
+Channel poly already in the extraction
+   Magic's rc extraction places each finger's gate terminal at the middle of its channel and joins it to each
+   contacted end through half the channel's poly. On single fingers of L 0.15 um (``make gate-check``,
+   doc/gate_check.txt) the gate resistance grows by 160.67 ohm/um of width with one end contacted and by
+   80.35 ohm/um with both, R/2 and R/4 of the channel's R = R_sheet W/L, where the distributed gate gives R/3 and
+   R/12. Adding the channel's resistance by hand would count it twice. The lumped gate is R/6 too high whatever
+   the contacts, so the reduction and its reference put a negative R/6 in series with each finger's gate (-214 ohm
+   for a 4 um finger, -1.79 ohm on the merged M1). At ss_cold with 0.5 nH this takes S11 from -9.95 to -9.67 dB on
+   the landed core, and NF at tt from 1.157 to 1.071 dB.
+
+Distributed capacitance counted twice
+   Magic's distributed rc netlist of the core (extresist) carried 2.5 to 16 times the lumped capacitance to VSS on
+   every net but vbg. On 1 um lines over field (``make cap-check``, doc/cap_check.txt) both extractions give the
+   tech file's area and fringe figures exactly, 10.692 fF for 100 um of m1 and 9.435 fF of m3. With a second m1
+   line 0.5 um away, the lumped netlist gives the first line 7.73 fF to substrate and 5.88 fF to its neighbour, and
+   the distributed one 13.61 fF to substrate besides the same 5.88 fF. extresist gives each of its nodes the node's
+   whole capacitance, coupling included, and ext2spice writes the coupling capacitors as well, so every net's
+   coupling is counted again to substrate. On the drawn core the excess equals each net's coupling to the other
+   nets within 0.01 fF (303 fF on casn, 42 fF on rfin). The lumped figures are used: the reduction and its
+   reference put each net's lumped capacitance on its pin.
+
+Capacitance behind the gate poly
+   The rc netlist that signoff extracts spreads each net's lumped capacitance over four of the net's nodes, and
+   for RFIN two of them were a finger's gate terminal behind 444 ohm of poly and a node behind 138 ohm, which read
+   S11 0.36 dB optimistic. On the final core that netlist, with its lumped gates, reads S11 0.8 dB better at
+   ss_cold and 0.5 nH (-14.06 against -13.27 dB) and K 0.17 higher at ff_cold than the reference. The benches do
+   not use it; the only row on it is lna_core's own core_s21, and the difference stands as a 'tool:' note in
+   signoff/pending.
+
+Old reducer refused the dummies
+   With the replicas drawn at the ends of M1's and M2's arrays, the outermost dummy fingers have drain, gate,
+   source and body on vss. LVS drops them, but the extraction keeps them, and the first reducer stopped with
+   "finger X151 matches no schematic device". The reduction drops fingers whose drain, gate and source sit on one
+   net.
+
+Lower gate resistance lowered S11
+   Contacting both ends of every M1 finger took the gate network from 5.79 to 4.43 ohm, but S11 at ss_cold and
+   0.5 nH fell from -10.29 to -9.68 dB on the full rc extraction, because the input sits at 25.7 + j2.0 ohm there
+   and each ohm less of real part costs about 0.4 dB. A first cut with 15 straps and an m3 rail over the gate
+   plate reached 3.99 ohm but gave -9.37 dB, with 6.5 fF more between casn and rfin and 12 fF more between lsrc
+   and rfin. The plate has 5 straps and no rail. The cascode gate's path to its MIM plates (m4 sheet, 0.33 to
+   0.66 ohm against 12 to 14 ohm), the fully contacted guard rings and the replicas won back more than the gate
+   took: -11.21 dB at ss_cold on the full rc extraction with the old injector.
+
+Cascode gate sheet over RFOUT
+   A full m4 sheet for the cascode gate over the rfout strap put 75 fF between rfout and vcas. The sheet reaches
+   the plates through a 6 um bridge at each column of plates only, with 15 m3 straps into M2's gate bar, which
+   leaves 51 fF.
+
+Core layout rules
+   The redrawn core met met3.2 (an 0.08 um notch where a strap lost its jog), met4.5b (the vcas sheet 0.3 um from
+   the plates' vdd m4, where wide metal needs 0.4 um), licon.2, mcon.2 and li.1 at the ring corners (both sides'
+   contacts met there), met1 minimum area at a replica finger's spare gate contact, met3.6 on 0.4 um pads,
+   met2.3b between the rfout strap and the vbg bar, and met3.3d between an nrep pad and the wide casn strap. A
+   cut-back vcas sheet also left the pin on an island of its own, which LVS reported as a port with nothing on it.
+   Each was mended in layout/lna_core.tcl, and Magic's and KLayout's rules pass.
+
+Command benches
+---------------
+
+Model bench without signoff's start-up lines
+   The model bench ran ngspice in its run folder without the .spiceinit that signoff gives its own decks, so
+   ngbehavior=hsa was not set and every device with several fingers was binned by its whole width. The command
+   benches now write signoff's start-up lines into their run folder (benches/lib/command.tcl). The first run with
+   them, which also had the new wire loads, gave IIP3 -5.35 dBm at ss_cold with 0.5 nH, against -5.38 dBm before.
 
 Model
 -----
