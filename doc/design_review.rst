@@ -3,9 +3,10 @@ Design review
 
 The plan was read for faults before any design work, by readings that had no part in writing it and worked each
 case by hand with numbers. Cases 1 to 9 come from that first review, cases 10 and 11 from a second reading of the
-plan and the specification, and cases 12 to 17 from a reading of the first whole circuit, simulated with small
-changes to the board or to one device at a time. The table gives each failing case as it stood in the plan, the fix, and the test or run
-that now covers it.
+plan and the specification, cases 12 to 17 from a reading of the first whole circuit, simulated with small
+changes to the board or to one device at a time, and cases 25 to 32 from a reading of the drawn core and its
+extraction. Cases 18 to 24 concern the gain step, which is not built yet. The table gives each failing case as it
+stood, the fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,9 @@ that now covers it.
        -5.6 to -8.9 dB at the planned current.
      - breaks s11
      - The sizing script includes every shunt at RFIN, the injector is held to 70 fF, the cascode is twice M1's
-       width, and the real part is centred near 45 ohm, which takes 8 to 10 mA. The drawn core and injector add
-       more at RFIN than this budget (about 70 fF of extracted wiring, and the injector about 80 fF, case 16), and
-       the binding case moved to ss_cold at 0.5 nH (-10.9 dB on the extracted core with Lg at 12.6 nH).
+       width, and the real part is centred near 45 ohm, which takes 8 to 10 mA. The drawn core adds about 70 fF of
+       wiring at RFIN, and the injector's plate floats when off, so it adds 9 to 10 fF (case 25). The binding case
+       is ss_cold at 0.5 nH (-13.27 dB on the faithful netlist with Lg at 13.6 nH).
      - ``make sizing`` (doc/sizing.txt); row s11 at 0.5 nH at every corner; ``make lg-sweep``
        (doc/lg_sweep.txt); row power at tt
    * - 8
@@ -134,12 +135,83 @@ that now covers it.
      - The attenuation reached 22.6 dB at ff_cold and 22.7 dB at crossings with low capacitors, against the 23 dB
        ceiling, with the extracted plate capacitance still to add.
      - costs margin
-     - The series capacitor is 6 x 6 um, which centres the attenuation near 20 dB at tt. With its drawn plates
-       the off injector puts about 80 fF on RFIN (76 fF of MIM at tt and 3.7 fF between the plates), above the
-       70 fF that case 7 budgeted; S11 holds with Lg retuned on the extracted core.
+     - The series capacitor is 6 x 6 um, which centres the attenuation near 20 dB at tt. With its bottom plate
+       shunted to VSS the off injector put 69 to 91 fF on RFIN; the plate now floats when off (case 25), which
+       moved the attenuation by under 0.1 dB.
      - row atten on the extracted injector at every corner; ``make crossings`` (doc/crossings.rst)
    * - 17
      - The failure notes gave a range for the comparator's systematic offset that runs at ss_cold fell outside.
      - wrong document
      - The datasheet states the offset mean beside its sigma, from named runs at tt and ss_cold.
      - cmp_offset with 30 samples at tt (row cmp_offset) and at ss_cold, in the datasheet
+   * - 25
+     - S11 at ss_cold with 0.5 nH was -9.94 dB on a reduction that reproduces the full rc mesh and -9.93 dB on the
+       full mesh with RFIN's capacitance on its pin, against -10.93 dB from the benches' reduction; ss_hot kept
+       0.10 dB.
+     - breaks s11
+     - The faithful reduction of case 26 in every bench. The injector's bottom plate floats when off, held at VSS
+       by a weak-inversion device, so it adds 9.0 to 9.8 fF at RFIN instead of 69 to 91 fF. The cascode gate
+       reaches its plates on m4 (case 28). Lg is re-centred once on the faithful netlist, at 13.6 nH. On the
+       landed core the faithful netlist gave -9.67 dB at ss_cold and -9.83 dB at ss_hot (0.5 nH); now S11 at
+       0.5 nH is -13.27 dB at worst (ss_cold).
+     - rows s11 and s11_margin (at most -10.5 dB at 0.5 nH) at every corner on the faithful netlist;
+       ``make lg-sweep`` (doc/lg_sweep.txt)
+   * - 26
+     - The reduction gave each terminal group its own resistor to its net's main node, so M1's and M2's shared
+       body return was doubled and decoupled, the four vcas plates on one m1 line were put in parallel, and merged
+       devices carried the kit's 50 ohm body resistors once instead of once a finger.
+     - breaks the extracted figures' accuracy
+     - Groups whose node sets meet are joined, each strap mesh is reduced onto its main node and all its groups at
+       once with a resistor between every pair, and a merged device is one finger with m and mult equal to its
+       finger count. The reduction reads within 0.007 dB of S11 and 0.002 of K of the full rc reference.
+     - rows reduction_s11 (at most 0.2 dB) and reduction_k (at most 0.05), bench reduction_check, at every corner
+       and both bond-wire ends; tests/test_reduce.py
+   * - 27
+     - The rc netlist that signoff extracts spreads each net's capacitance over four nodes, some behind the gate
+       poly, and read S11 0.36 dB optimistic. Magic's distributed rc netlist carried 2.5 to 15 times more
+       capacitance to VSS, and which was right was not settled.
+     - at risk (s11)
+     - The reference of the reduction check puts each net's lumped capacitance on its pin. On lines over field
+       both of Magic's extractions give the kit's area and fringe figures exactly, and the distributed netlist
+       counts each net's coupling again to substrate, so the lumped figures stand (doc/failures.rst). The rc
+       netlist that signoff extracts reads S11 0.8 dB better at ss_cold than the reference, a 'tool:' note in
+       signoff/pending.
+     - bench reduction_check; ``make cap-check`` (doc/cap_check.txt)
+   * - 28
+     - The cascode gate reached M2's gates through 9.9 ohm and its MIM plates through 12 to 14 ohm of a 0.8 um m1
+       line, which cost 0.56 dB of S11 at ss_cold.
+     - costs S11 margin
+     - vcas runs from 15 m3 straps on M2's gate bar into an m4 sheet bridged to both columns of plates: 0.33 to
+       0.66 ohm from the port to the plates, and 6.5 ohm to the gates, most of it the fingers' own poly.
+     - rows s11 and k at ss_cold and ff_cold, 0.5 nH
+   * - 29
+     - M1's gate was fed at the centre of a 60 um m1 plate with one contact a finger (5.8 ohm), worth 0.24 dB of NF
+       at tt. The case also held that the channel's poly is not extracted.
+     - degrades NF
+     - Both ends of every finger are contacted on poly bars, and 5 m3 straps feed the plate from the drain-side
+       bar. The extraction gives 4.6 ohm from RFIN to the gates, 2.7 ohm of it the fingers' channel poly, which
+       Magic lumps at R/2 to each contacted end; so nothing is added, and the reduction takes R/6 off each finger
+       to give the distributed R/12, 2.8 ohm in all (doc/failures.rst). NF at tt with 1 nH is 1.00 dB on the faithful netlist against
+       1.12 dB for the landed core on the same reduction.
+     - rows nf and nf_tt; ``make gate-check`` (doc/gate_check.txt)
+   * - 30
+     - The M1 replica sat in lna_bias, each finger in its own diffusion at 2.1 um pitch against M1's 0.48 um, and
+       the cascode replica had 4 um fingers against M2's 8 um.
+     - at risk (s11 through gm)
+     - Both replicas moved into lna_core: two M1 replica fingers at each end of M1's array and two cascode replica
+       fingers of 8 um at each end of M2's, at the arrays' pitch and sharing their diffusion, with a dummy on each
+       side. lna_bias drives them with four units. M1's current moved by under 1 % at every corner.
+     - ``make bias-record`` (doc/bias.txt); rows s11 and power
+   * - 31
+     - The nets between blocks carried no wire load, and S11 moves about 0.03 dB a fF at RFIN.
+     - at risk (s11)
+     - ip/suntap.spice carries an estimate on every net between blocks from a stated floorplan and route length,
+       with the kit's area and fringe figures (2.9 fF on RFIN).
+     - rows s11 and s11_margin at every corner
+   * - 32
+     - M1 and M2 sat about 8 um apart in one substrate with rings contacted on a third of their length, and two body
+       returns that the extraction could not tell apart differed by 0.76 dB of S11.
+     - at risk (s11, K)
+     - Fully contacted p-tap rings, strapped to the VSS rails along their sides, separate M1 and M2 and surround each
+       array. The reduction joins the two devices' body groups where they still meet.
+     - rows s11 and k at every corner on the faithful netlist; bench reduction_check
