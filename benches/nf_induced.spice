@@ -26,12 +26,13 @@ vvref vrefgen 0 0.175
 rvref vrefgen vref 50
 
 * unit currents from m1's own gate and drain to its source, behind the extracted gate and strap resistance.
-* the node names are those of the reduced extraction, where m1's fingers are one device
-igate xdut.xcore.rfin__xm1_g xdut.xcore.lsrc__xm1_s dc 0 ac 0
+* the node names are those of the reduced extraction, where m1's fingers are one device behind its gate correction
+* and m1's body group is joined with m2's
+igate xdut.xcore.rfin__xm1_channel xdut.xcore.lsrc__xm1_s dc 0 ac 0
 idrain xdut.xcore.casn__xm1_d xdut.xcore.lsrc__xm1_s dc 0 ac 0
 
 * copy of m1 on its own nodes, for the drain conductance at zero drain voltage
-xcopy dcopy gcopy 0 bcopy sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=120 ad=79.2 as=80.36 pd=519.6 ps=528.18
+xcopy dcopy gcopy 0 bcopy sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=120 mult=120 ad=0.66 as=0.66 pd=4.33 ps=4.33
 vcopyg gcopy 0 dc 0.8
 vcopyd dcopy 0 dc 0.5
 vcopyb bcopy 0 dc 0
@@ -41,9 +42,9 @@ set num_threads=1
 
 * m1 at its bias
 op
-let vgs1_v = v(xdut.xcore.rfin__xm1_g) - v(xdut.xcore.lsrc__xm1_s)
+let vgs1_v = v(xdut.xcore.rfin__xm1_channel) - v(xdut.xcore.lsrc__xm1_s)
 let vds1_v = v(xdut.xcore.casn__xm1_d) - v(xdut.xcore.lsrc__xm1_s)
-let vbs1_v = v(xdut.xcore.vss__xm1_b) - v(xdut.xcore.lsrc__xm1_s)
+let vbs1_v = v(xdut.xcore.vss__xm1_b_xm2_b) - v(xdut.xcore.lsrc__xm1_s)
 let id1_a = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 let gm1_s = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
 let cgs1_f = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs])
