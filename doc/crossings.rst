@@ -60,11 +60,9 @@ raw output of every run is doc/crossings.txt, which ``make crossings`` writes.
 Results
 -------
 
-The run: ``make crossings`` on the commit that added this file, with the three drawn blocks extracted (lna_core
-reduced, as in every bench) and the other blocks from their schematics. The sp, noise, inj, startup, cmp_trip and
-cmp_offset runs were made once the Lg retune and the comparator's last change were in; the selftest runs were made
-again after the detector measurement changed (below). Each cell is the worst of the row at that crossing over both
-bond-wire ends.
+The run: ``make crossings`` on the design with the faithful reduction of lna_core, the injector's floating plate
+and Lg at 13.6 nH, with the three drawn blocks extracted (lna_core reduced, as in every bench) and the other blocks
+from their schematics. Each cell is the worst of the row at that crossing over both bond-wire ends.
 
 .. list-table::
    :header-rows: 1
@@ -79,86 +77,86 @@ bond-wire ends.
      - ss_cold_lowrc
      - ff_cold_highrc
    * - s21 (at least 11 dB)
-     - 15.17
-     - 15.35
-     - 15.08
-     - 15.07
-     - 15.45
-     - 15.25
-     - 15.05
-     - 15.31
+     - 15.54
+     - 15.75
+     - 15.58
+     - 15.54
+     - 15.88
+     - 15.64
+     - 15.43
+     - 15.85
    * - s11 (at most -10 dB)
-     - -11.40
-     - -11.45
-     - -12.21
-     - -12.52
-     - -13.36
-     - -13.08
-     - -13.16
-     - -10.72
+     - -14.11
+     - -14.07
+     - -14.86
+     - -14.75
+     - -15.78
+     - -14.18
+     - -14.49
+     - -13.53
    * - k (above 1)
-     - 1.84
-     - 1.73
-     - 1.59
-     - 1.46
      - 1.40
-     - 1.70
-     - 1.79
-     - 1.61
-   * - delta (below 1)
-     - 0.716
-     - 0.732
-     - 0.708
-     - 0.719
-     - 0.718
-     - 0.718
-     - 0.705
-     - 0.718
-   * - nf (at most 4 dB)
-     - 1.01
-     - 1.50
-     - 0.96
-     - 1.42
-     - 1.38
+     - 1.23
+     - 1.40
+     - 1.34
+     - 1.29
+     - 1.36
      - 1.47
-     - 1.00
-     - 0.95
+     - 1.07
+   * - delta (below 1)
+     - 0.791
+     - 0.811
+     - 0.762
+     - 0.779
+     - 0.774
+     - 0.794
+     - 0.777
+     - 0.773
+   * - nf (at most 4 dB)
+     - 0.82
+     - 1.21
+     - 0.78
+     - 1.15
+     - 1.12
+     - 1.20
+     - 0.82
+     - 0.77
    * - atten (17 to 23 dB)
-     - 19.61
-     - 19.72
-     - 21.93
-     - 22.06
-     - 22.02
-     - 22.08
-     - 21.98
-     - 19.56
+     - 19.00
+     - 19.08
+     - 21.33
+     - 21.43
+     - 21.40
+     - 21.44
+     - 21.36
+     - 18.96
    * - startup (at most 5 us)
+     - 3.10
      - 3.12
-     - 3.14
-     - 2.36
-     - 2.35
      - 2.32
-     - 2.35
      - 2.32
-     - 3.16
+     - 2.28
+     - 2.31
+     - 2.30
+     - 3.13
    * - det_step (at least 30 mV)
-     - 135.4
-     - 108.7
-     - 106.8
-     - 66.3
-     - 86.9
-     - 58.4
+     - 144.6
+     - 116.9
+     - 114.3
      - 70.2
-     - 218.7
+     - 91.2
+     - 62.5
+     - 74.8
+     - 236.4
    * - det_settle (at most 50 ns)
      - 24.9
-     - 26.9
-     - 17.6
-     - 18.9
-     - 17.6
-     - 20.1
-     - 19.4
-     - 24.3
+     - 26.3
+     - 17.5
+     - 18.2
+     - 17.5
+     - 20.0
+     - 18.7
+     - 24.2
    * - seq_time (at most 500 ns)
      - 326.5
      - 326.4
@@ -179,11 +177,11 @@ bond-wire ends.
      - 1
    * - m2_vds_peak (at most 1.98 V)
      - 1.66
-     - 1.50
-     - 1.26
-     - 1.11
-     - 1.31
-     - 1.17
+     - 1.51
+     - 1.25
+     - 1.10
+     - 1.30
+     - 1.18
      - 1.28
      - 1.62
    * - cmp_offset, sigma of 30 (at most 4 mV)
@@ -205,11 +203,11 @@ bond-wire ends.
      - 0
      - 0
 
-Every locked and project row is met at every crossing. The stretch row s11_tt (at most -15 dB at typical) misses
-at every crossing at the 0.5 nH bond wire, as it does at tt. The tightest figures are S11 at ff_cold_highrc
-(-10.72 dB against -10 dB), where fast devices meet high resistors and capacitors, and the attenuation at the
-low-capacitor crossings (22.1 dB against 23 dB). The supply current in normal operation (bench startup) is 7.3 to
-13.8 mA, the most at ff_hot_hv. At the fixed -10 dBm TONE level the core sees -29.6 to -32.1 dBm.
+Every locked and project row is met at every crossing, the S11 margin row (at most -10.5 dB at 0.5 nH) and the
+reduction check's rows included. The stretch row s11_tt (at most -15 dB at typical) misses at every crossing but
+ff_hot_hv, as it does at tt. The tightest figure is K at ff_cold_highrc (1.07, at 0.5 nH), where fast devices meet
+high resistors and capacitors; S11 there is -13.53 dB. The supply current in normal operation (bench startup) is
+7.6 to 15.6 mA, the most at ff_hot_hv. At the fixed -10 dBm TONE level the core sees -29.2 to -31.8 dBm.
 
 Rows that run at a corner of their own (det_settle_ff_hot_lv, at ff_cold with 85 C and 1.62 V) were run by signoff
 at each crossing too, with that crossing's devices and passives at 85 C and 1.62 V; those runs are in
@@ -224,12 +222,11 @@ cause was the bench, not the detector: it read ATB against the board's ground, a
 that ground by 4 mV at 1.5 GHz with the RF current in its 0.2 nH down-bonds, more than the 5 % band of the smallest
 steps (doc/failures.rst, "Detector settling read the chip's ground bounce"). The self-test benches now read the
 detector across the ATB load, which returns to the chip's VSS, and print the ripple against the board's ground as
-atb_ripple_mv: 6.8 to 10.5 mV peak to peak at the crossings with the 2 pF load. The table above is from the runs
-made after that change. The case with fast devices at 85 C and 1.62 V is kept as the project row
-det_settle_ff_hot_lv in signoff/suntap.toml (ff_cold with ``at`` on temp and vdd, 18.9 ns). The crossings with
+atb_ripple_mv: 8.8 to 12.5 mV peak to peak at the crossings with the 2 pF load. The case with fast devices at 85 C and 1.62 V is kept as the project row
+det_settle_ff_hot_lv in signoff/suntap.toml (ff_cold with ``at`` on temp and vdd, 18.2 ns in the CI run). The crossings with
 low resistors and capacitors cannot be reached from a locked corner through ``at``, which sets temperature,
 supply and bench parameters but not the kit's passive corner, so they stay in ``make crossings``.
 
-With 50 pF on ATB (pass_heavy_atb's runs) the detector does not settle within 88 ns at any crossing, and the
-ripple against the board's ground is 13 to 38 mV; the flags still read PASS, because the comparator takes detbuf.
+With 50 pF on ATB (pass_heavy_atb's runs) the detector does not settle within 88 ns at seven of the crossings
+(71 ns at the eighth), and the ripple against the board's ground is 14 to 40 mV; the flags still read PASS, because the comparator takes detbuf.
 The settling figure is given for the 2 pF of the pin table only.
