@@ -6,9 +6,9 @@ drawn core is the cascode (lna_core), its constant-gm bias (lna_bias) and the te
 a table says otherwise, every figure below is from the CI run of ``signoff run signoff/suntap.toml`` (``.ci/run`` on
 a clean clone) at the four corners of the specification and both ends of the bond-wire range, with the three drawn
 blocks simulated from their extracted layouts and the detector, baseline, comparator, decap, sequencer buffers and
-the lumped Ld from their schematics. These figures are marked "extracted". lna_core is simulated from its rc
-extraction with the fingers of each device merged and each strap mesh reduced to one resistor a terminal group
-(``make reduced``); the section on the extraction gives what that reduction moves. Figures marked "model" come from
+the lumped Ld from their schematics. These figures are marked "extracted". lna_core is simulated from a reduction
+of its rc extraction that bench reduction_check holds within 0.2 dB of S11 and 0.05 of K of the full extraction
+at every corner (section "Extraction of the core"). Figures marked "model" come from
 the real-number model ``model/suntap_rn.sv``, whose parameters the model bench fits at the same corner on the same
 netlists.
 
@@ -44,12 +44,12 @@ Operating conditions
      - -40 C
      - low
 
-The application circuit is a 50 ohm source, a 22 pF DC block and an off-chip gate inductor of 12.6 nH (Q 30) into
+The application circuit is a 50 ohm source, a 22 pF DC block and an off-chip gate inductor of 13.6 nH (Q 30) into
 RFIN, a bond wire of 0.5 to 1.0 nH (Q 20) from LSRC to ground, VDD through a 1 nH bond wire, VSS through down-bonds
 to the paddle of at most 0.2 nH (Q 20), and the mixer's 200 fF on RFOUT. The same gate inductor serves every corner.
-It was chosen once on the extracted core from a sweep of 12.2 to 14.2 nH (``make lg-sweep``, doc/lg_sweep.txt): at
-12.6 nH the worst S11 over the corners and bond-wire ends is -10.9 dB, against -10.8 dB at 12.2 and 13.0 nH and
--9.5 dB at the 14.2 nH that served the schematic.
+It was chosen once on the faithful netlist of the extracted core from a sweep of 12.8 to 14.4 nH (``make
+lg-sweep``, doc/lg_sweep.txt): at 13.6 nH the worst S11 over the corners and bond-wire ends is -13.27 dB, against
+-12.98 dB at 13.2 nH and -13.01 dB at 14.0 nH.
 
 Pins
 ----
@@ -62,7 +62,7 @@ Pins
      - Requirement
    * - RFIN
      - in
-     - 12.6 nH off-chip gate inductor and 22 pF DC block from the 50 ohm source
+     - 13.6 nH off-chip gate inductor and 22 pF DC block from the 50 ohm source
    * - LSRC
      - in/out
      - bond wire of 0.5 to 1.0 nH to ground
@@ -89,11 +89,11 @@ Pins
      - 1.62 to 1.98 V through a 1 nH bond wire
    * - VSS
      - supply
-     - at most 0.2 nH to the board's ground (every row holds there); K stays above 1 up to 0.63 nH
+     - at most 0.2 nH to the board's ground (every row holds there); K stays above 1 up to 0.26 nH
 
-The largest VSS inductance (Q 20) at which K stays above 1 from 10 MHz to 10 GHz at both bond-wire ends is 0.69 nH
-at tt, 0.77 nH at ss_cold and 0.63 nH at ff_cold (``make vss-sweep``, doc/vss_sweep.txt, extracted). S11 at the
-short bond wire falls faster than K with more VSS inductance, so the pin needs 0.2 nH or less. The decap has 8 ohm
+The largest VSS inductance (Q 20) at which K stays above 1 from 10 MHz to 10 GHz at both bond-wire ends is 0.29 nH
+at tt, 0.34 nH at ss_cold and 0.26 nH at ff_cold (``make vss-sweep``, doc/vss_sweep.txt, extracted), so the pin
+needs 0.2 nH or less. On the earlier core and its first reduction, which read K too high, the sweep gave 0.63 to 0.77 nH. The decap has 8 ohm
 of poly in series to damp its resonance with the VDD and VSS wires near 0.9 GHz, and the cascode gate is decoupled
 to VDD.
 
@@ -113,71 +113,71 @@ mixer load present (bench sp). K and abs(Delta) are the extremes over 10 MHz to 
      - least K
      - greatest abs(Delta)
    * - tt, 0.5 nH
-     - 17.82
-     - -12.10
-     - 1.19
-     - 1.61
-     - 0.702
+     - 18.36
+     - -14.77
+     - 0.95
+     - 1.42
+     - 0.754
    * - tt, 1 nH
-     - 15.22
-     - -16.18
-     - 1.24
-     - 2.60
-     - 0.718
-   * - ss_hot, 0.5 nH
-     - 17.53
-     - -11.10
-     - 1.49
-     - 1.78
-     - 0.710
-   * - ss_hot, 1 nH
-     - 15.06
-     - -16.18
-     - 1.56
-     - 2.70
-     - 0.730
-   * - ss_cold, 0.5 nH
-     - 17.26
-     - -10.93
+     - 15.65
+     - -16.42
      - 1.00
-     - 1.89
-     - 0.699
-   * - ss_cold, 1 nH
-     - 14.81
+     - 1.52
+     - 0.785
+   * - ss_hot, 0.5 nH
+     - 18.07
+     - -13.41
+     - 1.18
+     - 1.35
+     - 0.777
+   * - ss_hot, 1 nH
+     - 15.49
      - -16.55
-     - 1.05
-     - 2.80
-     - 0.717
+     - 1.24
+     - 1.34
+     - 0.817
+   * - ss_cold, 0.5 nH
+     - 17.75
+     - -13.27
+     - 0.80
+     - 1.56
+     - 0.764
+   * - ss_cold, 1 nH
+     - 15.20
+     - -17.49
+     - 0.84
+     - 1.45
+     - 0.801
    * - ff_cold, 0.5 nH
-     - 18.29
-     - -13.03
-     - 0.89
-     - 1.53
-     - 0.694
+     - 18.85
+     - -16.24
+     - 0.72
+     - 1.28
+     - 0.736
    * - ff_cold, 1 nH
-     - 15.47
-     - -14.26
-     - 0.93
-     - 2.42
-     - 0.703
+     - 15.93
+     - -14.40
+     - 0.76
+     - 1.76
+     - 0.753
 
-S11 at typical misses the stretch figure of -15 dB at the short bond wire (-12.1 dB). The extraction adds about
-70 fF at RFIN and resistance in M1's body and M2's gate, which take 2 to 4 dB off S11 at 0.5 nH against the
-schematic.
+S11 at typical misses the stretch figure of -15 dB at the short bond wire (-14.77 dB). The extraction adds about
+70 fF of wiring at RFIN, the off injector 9 to 10 fF and the route from the pad 2.9 fF.
 
 Every NF figure is a .noise estimate (bench noise), with the output port noiseless and the source taken at 290 K.
-It includes the gate resistance of M1 as the extraction gives it (5.8 ohm from RFIN to the 120 gates after
-reduction), the gate-bias resistor and the loss of Lg. The kit's nfet_01v8 carries no correlated induced gate
+It includes the gate resistance of M1 as the extraction gives it, with each finger's channel poly taken at its
+distributed value (2.8 ohm from RFIN to the 120 gates, both ends of every finger contacted), the gate-bias
+resistor and the loss of Lg. The kit's nfet_01v8 carries no correlated induced gate
 noise. ngspice has no periodic noise analysis, so the noise of the test circuits in their off state is included only
 as .noise sees it.
 
 The kit's model leaves out induced gate noise, so its effect was estimated at tt (``make nf-induced``,
 doc/nf_induced.txt, extracted). M1's own drain noise and the transfers from unit currents between its gate, drain
 and source to the output were taken from .noise and AC runs of the same deck, and van der Ziel's gate noise was
-added with delta = 2 gamma and a correlation of 0.395j. gamma comes out at 1.75 from the drain conductance of a
-copy of M1 at zero drain voltage, and Cgs is the model's intrinsic 264 fF. The estimate raises NF at 1.5 GHz from
-1.19 to 1.22 dB at the 0.5 nH bond wire and from 1.24 to 1.27 dB at 1 nH. The correlation takes back about half
-of the gate noise alone. Counting the 118 fF of overlap in Cgs gives 1.27 and 1.32 dB.
+added with delta = 2 gamma and a correlation of 0.395j. gamma comes out at 1.73 to 1.74 from the drain conductance of a
+copy of M1 at zero drain voltage, and Cgs is the model's intrinsic 265 fF. The estimate raises NF at 1.5 GHz from
+0.95 to 0.99 dB at the 0.5 nH bond wire and from 1.00 to 1.04 dB at 1 nH. The correlation takes back about a third
+of the gate noise alone. Counting the 118 fF of overlap in Cgs gives 1.05 and 1.10 dB.
 
 Linearity
 ---------
@@ -261,25 +261,25 @@ doc/curves.txt.
      - S22 (dB)
      - NF (dB)
    * - tt
-     - -16.73
-     - 16.43
-     - -9.09
-     - 1.21
+     - -21.83
+     - 16.91
+     - -9.29
+     - 0.97
    * - ss_hot
-     - -15.35
-     - 16.22
-     - -7.46
-     - 1.52
+     - -19.22
+     - 16.69
+     - -7.49
+     - 1.21
    * - ss_cold
-     - -15.32
-     - 15.96
-     - -8.12
-     - 1.02
+     - -19.82
+     - 16.39
+     - -8.17
+     - 0.82
    * - ff_cold
-     - -16.40
-     - 16.77
-     - -11.19
-     - 0.91
+     - -20.11
+     - 17.28
+     - -11.67
+     - 0.74
 
 .. image:: sparams.png
    :width: 70%
@@ -291,42 +291,44 @@ Bias and power
 --------------
 
 Both nfets of the beta multiplier sit under cascodes, so their drains stay at one voltage over the corners and the
-supply, and its mirrors are lvt pfets. The table gives M1's transconductance and the macro's supply current in
-normal operation before this change (lna_bias of commit 2b3c44c) and after it, from operating points of the whole
-circuit (``make bias-record``, doc/bias.txt, schematic, because the probe of M1's gm needs the schematic device).
+supply, and its mirrors are lvt pfets. M1's replica is drawn at both ends of M1's array and the cascode's replica
+at both ends of M2's, so the replica shares M1's pitch, diffusion and finger width. The table gives M1's
+transconductance and the macro's supply current in normal operation before the cascodes were added (lna_bias of
+commit 2b3c44c, schematic) and now, from operating points of the whole circuit with the drawn blocks extracted
+(``make bias-record``, doc/bias.txt).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - M1 gm before (mS)
-     - M1 gm after (mS)
+     - M1 gm now (mS)
      - Supply current at 1.62 / 1.8 / 1.98 V before (mA)
-     - Supply current at 1.62 / 1.8 / 1.98 V after (mA)
+     - Supply current at 1.62 / 1.8 / 1.98 V now (mA)
    * - tt
      - 104.9
-     - 106.2
+     - 106.9
      - 7.97 / 9.80 / 11.42
-     - 9.47 / 10.00 / 10.49
+     - 9.66 / 10.21 / 10.71
    * - ss_hot
      - 91.1
-     - 91.4
+     - 89.5
      - 9.04 / 10.32 / 11.51
-     - 9.17 / 9.58 / 9.95
+     - 8.96 / 9.38 / 9.76
    * - ss_cold
      - 79.3
-     - 92.8
+     - 90.1
      - 5.49 / 6.83 / 8.08
-     - 7.00 / 7.42 / 7.82
+     - 6.74 / 7.17 / 7.61
    * - ff_cold
      - 123.6
-     - 128.5
+     - 133.4
      - 5.63 / 8.03 / 10.25
-     - 9.51 / 10.25 / 10.93
+     - 10.23 / 11.01 / 11.72
 
 M1's gm is given at each corner's own supply. Its spread that remains follows the reference resistor's corner
-(high at ss, low at ff), as a constant-gm bias does. The bias draws 0.52 mA at tt, against the 0.4 mA that the plan
-budgeted for it.
+(high at ss, low at ff), as a constant-gm bias does. Beside M1's 9.61 mA the bias and the off test circuits draw
+0.60 mA at tt, against the 0.4 mA that the plan budgeted for the bias.
 
 Supply power in normal operation (bench top, extracted, at each corner's own supply):
 
@@ -337,25 +339,27 @@ Supply power in normal operation (bench top, extracted, at each corner's own sup
      - Power, 0.5 nH (mW)
      - Power, 1 nH (mW)
    * - tt
-     - 17.15
-     - 16.75
+     - 18.61
+     - 18.16
    * - ss_hot
-     - 14.13
-     - 13.83
+     - 14.68
+     - 14.37
    * - ss_cold
-     - 10.72
-     - 10.49
+     - 11.06
+     - 10.82
    * - ff_cold
-     - 20.58
-     - 20.01
+     - 23.56
+     - 22.87
 
-The specification limits supply power at typical only: 16.9 mW at tt with the 0.75 nH bond wire, against 20 mW.
+The specification limits supply power at typical only: 18.4 mW at tt with the 0.75 nH bond wire, against 20 mW.
+With the replicas drawn beside M1 the extracted macro draws 10.21 mA at tt, 2 % above its schematic's 10.02 mA;
+with the replicas in lna_bias's schematic and the first reduction of the core it drew 9.4 mA (16.9 mW).
 The test circuits draw no static current with TEST_EN low.
 
-The bias starts within 3.18 us of the end of a 100 ns supply ramp at every corner, and follows a 100 us ramp
+The bias starts within 3.17 us of the end of a 100 ns supply ramp at every corner, and follows a 100 us ramp
 (bench startup, extracted). The drawn bias alone starts within 0.06 us (bench bias_start of
-signoff/lna_bias.toml). The whole-circuit transient gain from the incident wave to a 50 ohm load is 14.7 to
-18.1 dB over the corners (bench top, extracted).
+signoff/lna_bias.toml) with the replica stack of the core as its load. The whole-circuit transient gain from the
+incident wave to a 50 ohm load is 15.1 to 18.7 dB over the corners (bench top, extracted).
 
 Drawn blocks
 ------------
@@ -368,14 +372,16 @@ Drawn blocks
      - Layout
      - Row on the block alone
    * - lna_core
-     - 5,439
-     - M1 as one array of 120 fingers of 4 um and M2 as one array of 120 fingers of 8 um, each in its own guard
-       ring strapped in m1, 4 um m2 and m3 straps, gates contacted at both finger ends, four 20 um MIM plates
+     - 5,637
+     - M1 as one array of 120 fingers of 4 um with two replica fingers and a dummy each side at both ends, M2 as
+       one array of 120 fingers of 8 um with the cascode replica at both ends likewise, each array in its own
+       fully contacted guard ring, 4 um m2 and m3 straps, every gate contacted at both finger ends, the cascode
+       gate on an m4 sheet bridged to four 20 um MIM plates
      - core_s21, S21 of the drawn core with the bias from the bench
    * - lna_bias
      - 4,152
-     - beta-multiplier pair interdigitated with dummies, the six pfet mirrors in one interdigitated array of 28
-       fingers with a dummy at each end, straight resistors, a row of MIM capacitors
+     - beta-multiplier pair interdigitated with dummies, the pfet mirrors in one interdigitated array with a dummy
+       at each end, straight resistors, a row of MIM capacitors
      - bias_start, start-up of the drawn bias alone
    * - tone_inj
      - 160
@@ -384,10 +390,10 @@ Drawn blocks
      - inj_z and inj_off, series impedance of the injector when on and its capacitance on RFIN when off
 
 The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/CELL.toml``, which also holds each block
-to zero DRC errors and an LVS match. The three drawn blocks take 9,751 um² together, and the sequencer's placed and
+to zero DRC errors and an LVS match. The three drawn blocks take 9,949 um² together, and the sequencer's placed and
 routed block from the stock flow (bench seq_flow) takes a 60 x 60 um die, 3,600 um², with 810 um² of standard
 cells. The detector, baseline, comparator, decap and the on-chip Ld are not drawn, so no area is given for the
-macro as a whole; the 13,351 um² of the drawn parts is its lower bound. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
+macro as a whole; the 13,549 um² of the drawn parts is its lower bound. Pictures: doc/layout_lna_core.png, doc/layout_lna_bias.png and
 doc/layout_tone_inj.png (``make layout-png``).
 
 .. image:: layout_lna_core.png
@@ -402,48 +408,74 @@ doc/layout_tone_inj.png (``make layout-png``).
 Extraction of the core
 ----------------------
 
-Magic's rc extraction of lna_core holds 240 fingers and about 3,900 strap resistors. A whole-circuit self-test
-transient on it took 1,900 s of CPU at tt against 77 s on the schematic, past the time that CI allows, so the
-benches take the same extraction with the fingers of each device merged (widths, junction areas and perimeters
-summed) and each net's resistor mesh replaced by one resistor from the net's main node to each group of terminals,
-equal to the group's mean terminal voltage under an equally shared current. Every extracted capacitor is kept on
-its net. ``make reduction-check`` (doc/reduction_check.txt) compares the two: sp at every corner, noise and top at
-tt.
+Magic's rc extraction of lna_core (``signoff extract``) holds every finger as a device of its own and 14,223
+resistors of straps, rings and gate poly, which a whole-circuit transient cannot afford in CI. The benches take
+the same extraction reduced by scripts/reduce_extraction.py (``make reduced``). The fingers of each device become
+one finger with m and mult equal to the finger count, so that the kit's body resistors, which it gives each
+instance, and its mismatch scale with the count. Terminal groups whose node sets meet are joined (the bodies of M1
+and M2 share the substrate's nodes), and each net's resistor mesh is reduced onto its main node and all its
+terminal groups at once, with each group's current shared equally among its terminals. Magic lumps each finger's
+channel poly at R/2 to each contacted end, where the distributed gate gives R/12 with both ends contacted, so each
+finger's gate takes R/6 off (doc/failures.rst). Every extracted capacitor goes to its net's main node.
+
+The reference is the full extraction with the same gate correction and each net's capacitance on its pin. Bench
+reduction_check runs the sp deck on both at every corner and both bond-wire ends in CI, against project rows of
+at most 0.2 dB of S11 (reduction_s11) and 0.05 of K (reduction_k).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, bond wire
-     - S11, full rc (dB)
      - S11, reduced (dB)
-     - least K, full rc
+     - S11, reference (dB)
      - least K, reduced
+     - least K, reference
    * - tt, 0.5 nH
-     - -11.47
-     - -12.10
-     - 1.53
-     - 1.61
+     - -14.766
+     - -14.769
+     - 1.420
+     - 1.418
+   * - tt, 1 nH
+     - -16.421
+     - -16.424
+     - 1.518
+     - 1.519
    * - ss_hot, 0.5 nH
-     - -10.46
-     - -11.10
-     - 1.69
-     - 1.78
+     - -13.407
+     - -13.410
+     - 1.349
+     - 1.346
+   * - ss_hot, 1 nH
+     - -16.547
+     - -16.552
+     - 1.336
+     - 1.336
    * - ss_cold, 0.5 nH
-     - -10.29
-     - -10.93
-     - 1.82
-     - 1.89
+     - -13.272
+     - -13.275
+     - 1.559
+     - 1.557
+   * - ss_cold, 1 nH
+     - -17.490
+     - -17.496
+     - 1.448
+     - 1.448
    * - ff_cold, 0.5 nH
-     - -12.38
-     - -13.03
-     - 1.44
-     - 1.53
+     - -16.243
+     - -16.249
+     - 1.276
+     - 1.276
+   * - ff_cold, 1 nH
+     - -14.395
+     - -14.397
+     - 1.761
+     - 1.763
 
-The reduction reads S11 about 0.6 dB better at the short bond wire, K up to 0.73 higher at the long one (2.80
-against 2.07 at ss_cold, 1 nH), and S21 up to 0.24 dB lower. On the full rc extraction every locked S-parameter
-row still holds: S11 -10.29 dB at worst (ss_cold, 0.5 nH), K 1.44 at least (ff_cold, 0.5 nH), abs(Delta) 0.769 at
-most (ss_hot, 1 nH), S21 14.83 dB at least (ss_cold, 1 nH). At tt the noise figure moves by 0.03 dB and the power
-by 0.03 mW. The figures in the tables above are from the reduced extraction, as signoff judges them.
+The reduction reads within 0.0064 dB of S11 and 0.0023 of K of the reference. The rc netlist that signoff extracts
+is not used by the benches: it spreads each net's capacitance over four of the net's nodes, some of them gate
+terminals behind the fingers' poly, and keeps the lumped gate, and reads S11 -14.06 dB at ss_cold with the 0.5 nH
+bond wire and K 1.45 at ff_cold, 0.8 dB and 0.17 better than the reference. Magic's distributed rc netlist counts
+each net's coupling capacitance again to substrate and is not used either (``make cap-check``, doc/cap_check.txt).
 
 Test mode
 ---------
@@ -488,11 +520,11 @@ removed. A stuck comparator or a dead detector fails one of the two reads and gi
      - Bench
    * - Tone attenuation, RF-port over TONE-port transfer to RFOUT
      - 17 to 23 dB
-     - 19.7 (ss_cold) to 21.9 dB (ff_cold), 20.8 dB at tt
+     - 19.0 (ss_cold) to 21.3 dB (ff_cold), 20.2 dB at tt
      - inj
    * - Detector step on ATB, -30 dBm at the core input, healthy core
      - at least 30 mV
-     - 88.6 to 228 mV
+     - 96.7 to 237 mV
      - selftest
    * - Detector step on ATB, cascode bias removed
      - at most 5 mV
@@ -500,11 +532,11 @@ removed. A stuck comparator or a dead detector fails one of the two reads and gi
      - selftest_nocas
    * - Detector settling on ATB within 5 %, 2 pF load, across the load
      - at most 50 ns
-     - 16.2 to 28.2 ns
+     - 16.2 to 28.1 ns
      - selftest
    * - Ripple on ATB against the board's ground after injection, 2 pF load
      - none
-     - 7.0 to 10.4 mV peak to peak
+     - 9.1 to 13.0 mV peak to peak
      - selftest
    * - TEST_EN to a latched flag
      - at most 500 ns
@@ -512,29 +544,30 @@ removed. A stuck comparator or a dead detector fails one of the two reads and gi
      - selftest
    * - Peak drain-source voltage of the cascode device in test mode
      - at most 1.98 V
-     - 1.19 to 1.54 V
+     - 1.19 to 1.53 V
      - selftest
 
 The flags read PASS with the core healthy and FAIL with the cascode bias removed at every corner and in five
 mismatch samples at tt, both with the tone calibrated to -30 dBm at the core and at the fixed -10 dBm. At that
-fixed level the core sees -29.7 to -31.9 dBm. A 50 pF load on ATB does not change the flags, because ATB has a
+fixed level the core sees -29.3 to -31.6 dBm. A 50 pF load on ATB does not change the flags, because ATB has a
 follower of its own; the settling figure holds for 2 pF. The self-test benches print the fixed-level flags whatever
 the calibration gives, so a core that does not amplify reads as FAIL (the planted fault tests/faults/dead_core.patch
 prints pass_fixed_ok = 0). Extracted.
 
 The detector's step and settling are read across the ATB load, from ATB to the chip's VSS where the load returns.
 Against the board's ground ATB also carries the chip's ground bounce at 1.5 GHz, the RF current in the VSS
-down-bonds, which a DC reading of ATB does not see. The detector settles within 18.9 ns at fast devices, 85 C and
+down-bonds, which a DC reading of ATB does not see. The detector settles within 18.2 ns at fast devices, 85 C and
 1.62 V (project row det_settle_ff_hot_lv), and every row holds at the crossings of the specification's ranges
 (``make crossings``, doc/crossings.rst).
 
-The attenuation was centred near 20 dB with the schematic's gate inductor. Retuning Lg to 12.6 nH lowers the
-magnitude of the RF source path at 1.5 GHz and moves it to 20.8 dB at tt.
+The attenuation is 20.2 dB at tt with Lg at 13.6 nH.
 
 With the injector off, its switch is open and the series capacitor's bottom plate floats. A weak-inversion nfet
 holds that node at VSS, with a tenth of the current of a 0.8 to 2.4 uA reference. RFIN then carries the series
 capacitor in series with the node's own capacitance, 9.0 to 9.8 fF over the corners (row inj_off of tone_inj,
-at most 70 fF, extracted).
+at most 70 fF, extracted). The injector therefore loads RFIN by about 70 fF more when on than when off, so
+selftest_nocas, whose RFOUT carries nothing, checks the calibrated tone on the healthy core at RFOUT before it
+removes the cascode bias, as selftest does.
 
 Comparator
 ----------
@@ -597,7 +630,7 @@ time constant, the hold node keeps detbuf less VREF/10, the comparator reads det
      - 50 MHz, 1
      - stated bandwidth and seed of the noise
    * - ATTEN_DB
-     - 20.8 dB
+     - 20.2 dB
      - bench inj at tt
    * - FEEDTHROUGH_DB
      - -35 dB
@@ -611,7 +644,7 @@ time constant, the hold node keeps detbuf less VREF/10, the comparator reads det
      - the design's threshold; the comparator's offset is left to the user
 
 The model bench compares the model's S21 into a 50 ohm port with the transistors' .sp at 1.5 GHz. The two agree
-within 0.057 dB at every corner and bond-wire end (row model_s21, at most 1 dB), and the fitted k1 lies within
+within 0.058 dB at every corner and bond-wire end (row model_s21, at most 1 dB), and the fitted k1 lies within
 0.7 % of the AC run's gain. Test benches can clear ``cascode_on`` for a part with its cascode bias removed, or
 force ``comp`` for a stuck comparator.
 

@@ -15,7 +15,7 @@ module suntap_rn #(
     parameter integer SEED = 1,
 
     // self-test path
-    parameter real ATTEN_DB = 20.8,
+    parameter real ATTEN_DB = 20.2,
     parameter real FEEDTHROUGH_DB = -35.0,
     parameter real DET_BASE_V = 0.82,
     parameter real DET_GAIN = 5.0,

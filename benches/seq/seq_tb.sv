@@ -2,7 +2,7 @@ module seq_tb;
 
   localparam real PI = 3.141592653589793;
   localparam real F0_HZ = 1.5e9;
-  localparam real ATTEN_DB = 20.8;
+  localparam real ATTEN_DB = 20.2;
 
   // -30 dBm at the core input as an incident wave, raised by the attenuation to the pad
   localparam real TONE_CORE_DBM = -30.0;

@@ -98,7 +98,7 @@ over the 30 minutes that CI aims at; the run before it, on the commit before, to
 | ATB | out | buffered detector output in test mode, high impedance otherwise; 2 pF to VSS for the settling figure, and the flags do not depend on its load (checked with 50 pF) |
 | PASS, FAIL | out | both low until a test ends; then exactly one is high until TEST_EN falls |
 | VDD | supply | 1.62 to 1.98 V through a 1 nH bond wire, -40 to 85 C |
-| VSS | supply | down-bonds to the paddle of at most 0.2 nH (Q 20); every row holds there, and K stays above 1 up to 0.63 nH (`make vss-sweep`, doc/vss_sweep.txt) |
+| VSS | supply | down-bonds to the paddle of at most 0.2 nH (Q 20); every row holds there, and K stays above 1 up to 0.26 nH (`make vss-sweep`, doc/vss_sweep.txt) |
 
 ## Self-test
 
