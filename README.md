@@ -12,7 +12,7 @@ tone level, a clock, a reference and two flag inputs.
                                     |
                                   ind_ld (10.5 nH, Q 8)
                                     |
- RF port -- 22 pF -- Lg 12.6 nH -- RFIN ---- lna_core (M1 480 um, M2 960 um) ---- RFOUT -- mixer 200 fF
+ RF port -- 22 pF -- Lg 13.6 nH -- RFIN ---- lna_core (M1 480 um, M2 960 um) ---- RFOUT -- mixer 200 fF
                                     |          |      |                            |
  TONE (-10 dBm) -- tone_inj --------+        LSRC   vbg, vcas <-- lna_bias        pdet --- ATB
                                                |                     |  vbd         |
@@ -31,7 +31,7 @@ tone level, a clock, a reference and two flag inputs.
 
 Every figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold and both bond-wire ends (0.5 and
 1 nH), from the CI run of `signoff run signoff/suntap.toml` (verdict SIGNOFF PASS). "Extracted" means that the three
-drawn blocks, lna_core (its rc extraction with merged fingers and reduced straps), lna_bias and tone_inj, are
+drawn blocks, lna_core (a reduction of its rc extraction that bench reduction_check holds to the full extraction), lna_bias and tone_inj, are
 simulated from their extracted layouts, and the detector, baseline, comparator, decap, Ld and the sequencer's
 buffers from their schematics; signoff's own table calls such a figure "met on the schematic" because some blocks
 in the bench are not drawn. The comparator's rows come from a bench that holds the comparator alone, a schematic.
@@ -40,39 +40,41 @@ same netlists. The whole table, with every locked and project row, is in [spec/t
 
 | Figure | Limit | Worst | Where | Bench | From |
 |---|---|---|---|---|---|
-| S21 at 1.5 GHz | at least 11 dB | 14.8 dB | ss_cold, 1 nH | sp | extracted |
-| S11 at 1.5 GHz | at most -10 dB | -10.9 dB | ss_cold, 0.5 nH | sp | extracted |
-| NF at 1.5 GHz (.noise estimate) | at most 4.0 dB | 1.56 dB | ss_hot, 1 nH | noise | extracted |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.53 | ff_cold, 0.5 nH | sp | extracted |
-| abs(Delta), 10 MHz to 10 GHz | below 1 | 0.730 | ss_hot, 1 nH | sp | extracted |
-| Supply power, typical | at most 20 mW | 16.9 mW | tt | top | extracted |
-| Whole-circuit transient gain | at least 11 dB | 14.7 dB | ss_cold, 1 nH | top | extracted |
-| Bias start-up after the supply ramp | at most 5 us | 3.18 us | ss_hot, 100 ns ramp | startup | extracted |
-| Tone attenuation | 17 to 23 dB | 19.7 to 21.9 dB | ss_cold, ff_cold | inj | extracted |
-| Detector step, -30 dBm at the core, healthy | at least 30 mV | 88.6 mV | ss_hot, 1 nH | selftest | extracted |
+| S21 at 1.5 GHz | at least 11 dB | 15.2 dB | ss_cold, 1 nH | sp | extracted |
+| S11 at 1.5 GHz | at most -10 dB | -13.3 dB | ss_cold, 0.5 nH | sp | extracted |
+| S11 at 1.5 GHz with 0.5 dB of margin (project row) | at most -10.5 dB | -13.3 dB | ss_cold, 0.5 nH | sp | extracted |
+| NF at 1.5 GHz (.noise estimate) | at most 4.0 dB | 1.24 dB | ss_hot, 1 nH | noise | extracted |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.28 | ff_cold, 0.5 nH | sp | extracted |
+| abs(Delta), 10 MHz to 10 GHz | below 1 | 0.817 | ss_hot, 1 nH | sp | extracted |
+| Supply power, typical | at most 20 mW | 18.4 mW | tt | top | extracted |
+| Whole-circuit transient gain | at least 11 dB | 15.1 dB | ss_cold, 1 nH | top | extracted |
+| Bias start-up after the supply ramp | at most 5 us | 3.16 us | ss_hot, 100 ns ramp | startup | extracted |
+| Tone attenuation | 17 to 23 dB | 19.0 to 21.3 dB | ss_cold, ff_cold | inj | extracted |
+| Detector step, -30 dBm at the core, healthy | at least 30 mV | 96.7 mV | ss_hot, 1 nH | selftest | extracted |
 | Detector step, cascode bias removed | at most 5 mV | 0.055 mV | ff_cold, 0.5 nH | selftest_nocas | extracted |
-| Detector settling on ATB (2 pF) | at most 50 ns | 28.2 ns | ss_hot, 1 nH | selftest | extracted |
+| Detector settling on ATB (2 pF) | at most 50 ns | 28.1 ns | ss_hot, 1 nH | selftest | extracted |
 | Flags read PASS, healthy core, and FAIL, cascode bias removed | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | extracted |
 | Flags at the fixed -10 dBm TONE level | 1 | 1 | every corner and 5 mismatch samples | selftest, selftest_nocas | extracted |
 | TEST_EN to a latched flag | at most 500 ns | 327 ns | ss_cold, 0.5 nH | selftest | extracted |
 | Comparator offset sigma, untrimmed | at most 4 mV | 1.52 mV (mean 1.47 mV) | tt, 30 samples | cmp_offset | schematic |
-| IIP3, 50 ohm source and mixer load | at least -12 dBm | -5.38 dBm | ss_cold, 0.5 nH | model | model, k1 and k3 from the extracted transistors |
-| Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.057 dB | ss_hot, 0.5 nH | model | model against extracted |
-| Input P1dB (record, `make linearity`) | none | -15.0 dBm | ss_cold, 0.5 nH | model | model |
+| IIP3, 50 ohm source and mixer load | at least -12 dBm | -4.38 dBm | ss_cold, 0.5 nH | model | model, k1 and k3 from the extracted transistors |
+| Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.058 dB | ss_hot, 0.5 nH | model | model against extracted |
+| Input P1dB (record, `make linearity`) | none | P1DB_WORST | ss_cold, 0.5 nH | model | model |
+| Reduction of the core against its full rc extraction, S11 and K (project rows) | within 0.2 dB and 0.05 | 0.0064 dB and 0.0023 | ss_cold, 1 nH and ss_hot, 0.5 nH | reduction_check | extracted |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | seq_sim | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | seq_sim | RTL in Icarus |
 | Sequencer routed by the stock flow, violations | 0 | 0 | | seq_flow | sky130hd |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 1.31 ns and 0.10 ns | | seq_flow | sky130hd |
-| NF at typical (stretch) | at most 3.0 dB | 1.24 dB | tt, 1 nH | noise | extracted |
-| S11 at typical (stretch) | at most -15 dB | -12.1 dB (missed) | tt, 0.5 nH | sp | extracted |
+| NF at typical (stretch) | at most 3.0 dB | 1.00 dB | tt, 1 nH | noise | extracted |
+| S11 at typical (stretch) | at most -15 dB | -14.8 dB (missed) | tt, 0.5 nH | sp | extracted |
 
 The noise figures come from ngspice's .noise with the source taken at 290 K, and are estimates: the kit's
 nfet_01v8 model carries no induced gate noise, and ngspice has no periodic noise analysis. M1's gate resistance
-comes from the extraction of its fingers. Adding van der Ziel's correlated gate noise to M1 raises NF at tt by
-0.03 dB (`make nf-induced`, doc/nf_induced.txt).
+comes from the extraction of its fingers, with their channel poly taken at its distributed value. Adding van der
+Ziel's correlated gate noise to M1 raises NF at tt by 0.04 dB (`make nf-induced`, doc/nf_induced.txt).
 
 The drawn blocks each end SIGNOFF PASS on their own configuration (zero DRC errors, LVS match, and rows on the
-block alone): lna_core 5,439 um², lna_bias 4,152 um², tone_inj 160 um².
+block alone): lna_core 5,637 um², lna_bias 4,152 um², tone_inj 160 um².
 
 The detector figures are read across the ATB load, which returns to the chip's VSS; against the board's ground ATB
 also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (doc/datasheet.rst). The project's
@@ -140,8 +142,9 @@ injector's hold device drawn on its source stripe instead of its drain stripe (m
 ## Building and testing
 
 `make` builds the co-simulated sequencer, draws the three drawn blocks with Magic (`build/layout/CELL.mag`),
-extracts the core and reduces its extraction (`build/reduced/lna_core.spice`), writes the sizing report, and runs
-the main job: the whole circuit in normal operation at the typical corner, on the extracted blocks. `make test`
+extracts the core and reduces its extraction (`build/reduced/lna_core.spice`, with the full reference beside it),
+writes the sizing report, and runs the main job: the whole circuit in normal operation at the typical corner, on
+the extracted blocks. `make test`
 runs the project's own tests and then `signoff run`, whole, on each configuration in `signoff/`: lna_core,
 lna_bias and tone_inj (each drawn block alone) and suntap (the whole macro). `.ci/run` installs what is missing
 (Debian's Tcl, make, g++ and Python 3, and numpy from PyPI for the reduction of the extracted core) and calls it.
@@ -152,13 +155,15 @@ drawn blocks' DRC, LVS and extraction, and the planted faults), ngspice 45 with 
 ngspice's vlnggen script), Icarus Verilog 13, Magic, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11, Tcl with tcltest, Yosys and OpenROAD, and
 OpenROAD-flow-scripts at `$FLOW_HOME` (platform sky130hd). Only a run whose last line is SIGNOFF PASS is signed off.
 In the CI run every configuration, lna_core, lna_bias, tone_inj and suntap, ended SIGNOFF PASS, and
-`signoff/pending` lists nothing.
+`signoff/pending` lists no open row.
 
 Other targets, each a record outside CI with its output in doc/: `make vss-sweep` (largest VSS inductance for K
 above 1, doc/vss_sweep.txt), `make lg-sweep` (S-parameters for five values of Lg, doc/lg_sweep.txt), `make
-bias-record` (M1's gm and the supply current across the supply, doc/bias.txt), `make crossings` (each block's
+bias-record` (M1's gm and the supply current across the supply on the extracted blocks, doc/bias.txt), `make crossings` (each block's
 shortest bench at the crossings of the specification's ranges, doc/crossings.txt and doc/crossings.rst), `make
-reduction-check` (the reduced against the full rc extraction of the core at tt, doc/reduction_check.txt), `make
+reduction-check` (bench reduction_check at every corner, doc/reduction_check.txt), `make cap-check` (Magic's
+lumped and distributed capacitance of lines over field against the kit's figures, doc/cap_check.txt), `make
+gate-check` (the gate resistance of single fingers in Magic's extraction, doc/gate_check.txt), `make
 layout-png` (the layout pictures), `make plots` (S-parameter and NF curves at every corner, doc/sparams.png and
 doc/nf.png, with the figures at 1.5 GHz in doc/curves.txt), `make nf-induced` (NF at tt with M1's induced gate
 noise added, doc/nf_induced.txt), `make sizing` (doc/sizing.txt), `make nf-width` (doc/nf_width.txt), `make
@@ -181,7 +186,7 @@ an ngspice process and the self-test benches need a calibration run and a test r
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, the board models and the measurement code in lib/, the model bench and its testbenches in model/, the sequencer's testbenches in seq/ |
 | layout/ | one Magic Tcl script a drawn block |
-| scripts/ | the sizing script, the reduction of the extracted core, the VSS sweep, the layout pictures, the datasheet curves, the induced gate noise estimate and the linearity record |
+| scripts/ | the sizing script, the reduction of the extracted core, the extraction checks on known structures, the VSS sweep, the layout pictures, the datasheet curves, the induced gate noise estimate and the linearity record |
 | records/ | the configuration of the records made outside CI (bias, crossings, curves, induced gate noise) |
 | signoff/ | the configuration, the locked rows and the list of open items |
 | tests/ | the project's own tests, their cases and the planted faults |
