@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reduce_extraction import ReduceError, default_extraction, number, poly_sheet_resistance  # noqa: E402
+from reduce_extraction import ReduceError, default_extraction, number, poly_sheet_resistance, reachable  # noqa: E402
 
 SUBSTRATE = ("VSUBS", "vss", "0")
 LINE_LENGTHS = (100, 200)
@@ -83,18 +83,10 @@ def kit_figures(tech_path, layer):
 def resistance(path, first, second):
     """Resistance between two nodes of the resistor network of an extracted netlist."""
     resistors = read_elements(path, "R")
-    neighbours = defaultdict(set)
-    for (a, b), ohms in resistors:
+    for _, ohms in resistors:
         if ohms <= 0:
             raise CheckError(f"{path}: resistor of {ohms:g} ohm")
-        neighbours[a].add(b)
-        neighbours[b].add(a)
-    reached = {second}
-    frontier = [second]
-    while frontier:
-        for other in neighbours[frontier.pop()] - reached:
-            reached.add(other)
-            frontier.append(other)
+    reached = reachable([pair for pair, _ in resistors], second)
     if first not in reached or first == second:
         raise CheckError(f"{path}: {first} and {second} are not joined by resistors")
 

@@ -37,7 +37,7 @@ foreach corner $corners {
         }
         set folder [file join $out spec model $name]
         if {[catch {
-            set bench [read_figures [read_text [file join $folder command.log]] \
+            set bench [printed_figures [read_text [file join $folder command.log]] \
                 {k1 k3 zout_re_ohm zout_im_ohm nf_db iip3_dbm fit_points}]
             set sweep {}
             foreach log [lsort [glob -directory $folder application*.log]] {

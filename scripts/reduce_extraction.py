@@ -279,6 +279,21 @@ def join_groups(entries):
     return joined
 
 
+def reachable(branches, start):
+    """The nodes that a set of two-node branches joins to start."""
+    neighbours = defaultdict(set)
+    for first, second in branches:
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    reached = {start}
+    frontier = [start]
+    while frontier:
+        for other in neighbours[frontier.pop()] - reached:
+            reached.add(other)
+            frontier.append(other)
+    return reached
+
+
 def reduce_mesh(net, resistors, groups):
     """Reduce a net's strap mesh onto its main node and one port a terminal group.
 
@@ -301,16 +316,7 @@ def reduce_mesh(net, resistors, groups):
     index = {node: position for position, node in enumerate(nodes)}
 
     # every node must reach the main node, or the mesh has no solution
-    neighbours = defaultdict(set)
-    for first, second, _ in resistors:
-        neighbours[first].add(second)
-        neighbours[second].add(first)
-    reached = {net}
-    frontier = [net]
-    while frontier:
-        for other in neighbours[frontier.pop()] - reached:
-            reached.add(other)
-            frontier.append(other)
+    reached = reachable([(first, second) for first, second, _ in resistors], net)
     lost = [node for node in nodes if node not in reached]
     if lost:
         raise ReduceError(f"net {net}: {lost[0]} is not connected to the main node")

@@ -97,11 +97,11 @@ test log-short-sweep {a sweep line without its amplitude fails} -body {
 } -returnCodes error -match glob -result {*level and two amplitudes*}
 
 test figures-missing {a figure that the testbench did not print fails} -body {
-    read_figures "gain_db = 20\n" {gain_db s21_db}
+    printed_figures "gain_db = 20\n" {gain_db s21_db}
 } -returnCodes error -match glob -result {no figure s21_db*}
 
 test figures-garbled {a figure printed as text fails} -body {
-    read_figures "gain_db = twenty\n" {gain_db}
+    printed_figures "gain_db = twenty\n" {gain_db}
 } -returnCodes error -match glob -result {*not a number*}
 
 # the model itself: K1 10 into 100 ohm gives 20 dB, and 10 * |100 || 50| / 100 = 3.333 gives 10.46 dB

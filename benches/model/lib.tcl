@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. lib command.tcl]
+
 # single-tone describing function of y = k1 x + k3 x^3 + k5 x^5 at incident amplitude a:
 #   amplitude / a = k1 + (3/4) k3 a^2 + (5/8) k5 a^4
 # k5 is fitted only so that the strongest points of the sweep do not bend k3; the model keeps k1 and k3
@@ -136,25 +138,6 @@ proc read_ngspice_log {text} {
     return [dict create small $small sweep $sweep]
 }
 
-# the printed figures of the model testbench, "name = number" lines
-proc read_figures {text names} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-                error "$name was printed as '$value', not a number"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no figure $name was printed"
-        }
-    }
-    return $figures
-}
-
 # the model's testbench in Icarus, its parameters overridden; returns what vvp printed
 proc run_testbench {root work parameters} {
     file mkdir $work
@@ -185,7 +168,7 @@ proc run_testbench {root work parameters} {
 
 # two tones into the mixer load, and a probe tone into both loads
 proc run_model {root work parameters} {
-    return [read_figures [run_testbench $root $work $parameters] {iip3_dbm vip3_dbm gain_db s21_db}]
+    return [printed_figures [run_testbench $root $work $parameters] {iip3_dbm vip3_dbm gain_db s21_db}]
 }
 
 # the same, then the model's compression and two-tone products from -40 to 0 dBm
