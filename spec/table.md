@@ -8,25 +8,25 @@ real-number model with its parameters fitted on the same netlists, and the seque
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 1.5 GHz | at least 11 | 14.809 | dB | ss_cold lbond=1n | 14.809 | 18.291 | met on the schematic |
-| S11 at 1.5 GHz | at most -10 | -10.931 | dB | ss_cold lbond=0.5n | -16.555 | -10.931 | met on the schematic |
-| noise figure at 1.5 GHz (.noise estimate) | at most 4 | 1.5552 | dB | ss_hot lbond=1n | 0.88866 | 1.5552 | met on the schematic |
-| least Rollet K, 10 MHz to 10 GHz | at least 1 | 1.5321 |  | ff_cold lbond=0.5n | 1.5321 | 2.796 | met on the schematic |
-| greatest \|Delta\|, 10 MHz to 10 GHz | at most 1 | 0.73042 |  | ss_hot lbond=1n | 0.69405 | 0.73042 | met on the schematic |
-| supply power in normal operation | at most 20 | 16.947 | mW | tt | 16.947 | 16.947 | met on the schematic |
-| whole-circuit transient gain at 1.5 GHz, typical | at least 11 | 15.088 | dB | tt lbond=1n | 15.088 | 17.65 | met on the schematic |
-| whole-circuit transient gain at 1.5 GHz | at least 11 | 14.672 | dB | ss_cold lbond=1n | 14.672 | 18.128 | met on the schematic |
-| bias start-up after the supply ramp | at most 5 | 3.1848 | us | ss_hot tramp=100n | 0 | 3.1848 | met on the schematic |
-| IIP3 from the model, 50 ohm source and mixer load, k1 and k3 from a transistor power sweep | at least -12 | -5.3765 | dBm | ss_cold lbond=0.5n | -5.3765 | 0.39762 | met on the schematic |
-| model S21 against transistor S21 at 1.5 GHz | at most 1 | 0.056813 | dB | ss_hot lbond=0.5n | 0.031587 | 0.056813 | met on the schematic |
-| test-tone attenuation at 1.5 GHz, RF-port over TONE-port transfer to RFOUT | at least 17, at most 23 | 21.909 | dB | ff_cold | 19.658 | 21.909 | met on the schematic |
-| detector step on the test bus, core healthy, -30 dBm tone at the core input | at least 30 | 88.569 | mV | ss_hot lbond=1n | 88.569 | 228.14 | met on the schematic |
-| detector step on the test bus, cascode bias removed | at most 5 | 0.055 | mV | ff_cold lbond=0.5n | 0.0133 | 0.055 | met on the schematic |
-| detector settling on the test bus after injection starts | at most 50 | 28.191 | ns | ss_hot lbond=1n | 16.243 | 28.191 | met on the schematic |
+| S21 at 1.5 GHz | at least 11 | 15.199 | dB | ss_cold lbond=1n | 15.199 | 18.852 | met on the schematic |
+| S11 at 1.5 GHz | at most -10 | -13.272 | dB | ss_cold lbond=0.5n | -17.49 | -13.272 | met on the schematic |
+| noise figure at 1.5 GHz (.noise estimate) | at most 4 | 1.243 | dB | ss_hot lbond=1n | 0.72295 | 1.243 | met on the schematic |
+| least Rollet K, 10 MHz to 10 GHz | at least 1 | 1.276 |  | ff_cold lbond=0.5n | 1.276 | 1.761 | met on the schematic |
+| greatest \|Delta\|, 10 MHz to 10 GHz | at most 1 | 0.81712 |  | ss_hot lbond=1n | 0.7359 | 0.81712 | met on the schematic |
+| supply power in normal operation | at most 20 | 18.382 | mW | tt | 18.382 | 18.382 | met on the schematic |
+| whole-circuit transient gain at 1.5 GHz, typical | at least 11 | 15.526 | dB | tt lbond=1n | 15.526 | 18.181 | met on the schematic |
+| whole-circuit transient gain at 1.5 GHz | at least 11 | 15.07 | dB | ss_cold lbond=1n | 15.07 | 18.683 | met on the schematic |
+| bias start-up after the supply ramp | at most 5 | 3.1648 | us | ss_hot tramp=100n | 0 | 3.1648 | met on the schematic |
+| IIP3 from the model, 50 ohm source and mixer load, k1 and k3 from a transistor power sweep | at least -12 | -4.383 | dBm | ss_cold lbond=0.5n | -4.383 | 1.4275 | met on the schematic |
+| model S21 against transistor S21 at 1.5 GHz | at most 1 | 0.058257 | dB | ss_hot lbond=0.5n | 0.032449 | 0.058257 | met on the schematic |
+| test-tone attenuation at 1.5 GHz, RF-port over TONE-port transfer to RFOUT | at least 17, at most 23 | 21.317 | dB | ff_cold | 19.036 | 21.317 | met on the schematic |
+| detector step on the test bus, core healthy, -30 dBm tone at the core input | at least 30 | 96.714 | mV | ss_hot lbond=1n | 96.714 | 237.26 | met on the schematic |
+| detector step on the test bus, cascode bias removed | at most 5 | 0.055 | mV | ff_cold lbond=0.5n | 0.0132 | 0.055 | met on the schematic |
+| detector settling on the test bus after injection starts | at most 50 | 28.082 | ns | ss_hot lbond=1n | 16.198 | 28.082 | met on the schematic |
 | flags read PASS with the core healthy | at least 1 | 1 |  | tt lbond=0.5n | 1 | 1 | met on the schematic |
 | flags read FAIL with the cascode bias removed | at least 1 | 1 |  | tt lbond=0.5n | 1 | 1 | met on the schematic |
-| TEST_EN to a latched flag | at most 500 | 327.23 | ns | ss_cold lbond=0.5n | 326.27 | 327.23 | met on the schematic |
-| detector step, core healthy, mismatch | at least 30 | 120.32 | mV | tt lbond=0.75n sample 3 | 120.32 | 133.92 | met on the schematic |
+| TEST_EN to a latched flag | at most 500 | 327.25 | ns | ss_cold lbond=0.5n | 326.27 | 327.25 | met on the schematic |
+| detector step, core healthy, mismatch | at least 30 | 111.88 | mV | tt lbond=0.75n sample 5 | 111.88 | 137.97 | met on the schematic |
 | flags read PASS with the core healthy, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | flags read FAIL with the cascode bias removed, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | comparator offset sigma, untrimmed | at most 4 | 1.5162 | mV | tt, sigma of 30 samples | 1.5162 | 1.5162 | met on the schematic |
@@ -35,14 +35,17 @@ real-number model with its parameters fitted on the same netlists, and the seque
 | sequencer routed by the stock flow, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.3085 | ns | tt | 1.3085 | 1.3085 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.10085 | ns | tt | 0.10085 | 0.10085 | met |
-| noise figure at 1.5 GHz, typical (.noise estimate) | at most 3 | 1.2368 | dB | tt lbond=1n | 1.1874 | 1.2368 | met on the schematic (stretch) |
-| S11 at 1.5 GHz, typical | at most -15 | -12.096 | dB | tt lbond=0.5n | -16.184 | -12.096 | missed on the schematic (stretch) |
+| noise figure at 1.5 GHz, typical (.noise estimate) | at most 3 | 1.0002 | dB | tt lbond=1n | 0.95133 | 1.0002 | met on the schematic (stretch) |
+| S11 at 1.5 GHz, typical | at most -15 | -14.766 | dB | tt lbond=0.5n | -16.421 | -14.766 | missed on the schematic (stretch) |
 | flags read PASS with the core healthy at the datasheet's fixed -10 dBm TONE level | at least 1 | 1 |  | tt lbond=0.5n | 1 | 1 | met on the schematic |
 | flags read FAIL with the cascode bias removed at the fixed -10 dBm TONE level | at least 1 | 1 |  | tt lbond=0.5n | 1 | 1 | met on the schematic |
 | flags read PASS at the fixed TONE level, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | flags read FAIL at the fixed TONE level with the cascode bias removed, mismatch | at least 1 | 1 |  | tt lbond=0.75n sample 1 | 1 | 1 | met on the schematic |
 | flags read PASS with a 50 pF tester channel on ATB | at least 1 | 1 |  | tt catb=50p lbond=0.75n | 1 | 1 | met on the schematic |
-| peak drain-source voltage of the cascode device in test mode | at most 1.98 | 1.5352 | V | ff_cold lbond=0.5n | 1.1856 | 1.5352 | met on the schematic |
+| peak drain-source voltage of the cascode device in test mode | at most 1.98 | 1.5298 | V | ff_cold lbond=0.5n | 1.1925 | 1.5298 | met on the schematic |
 | time both SR-latch inputs of the comparator are high, input within 0.2 mV of the trip point | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | comparator offset sigma, untrimmed, at the slow cold corner | at most 4 | 2.0817 | mV | ss_cold, sigma of 30 samples | 2.0817 | 2.0817 | met on the schematic |
-| detector settling on ATB with fast devices at 85 C and 1.62 V, a crossing of the specification's ranges | at most 50 | 18.852 | ns | ff_cold lbond=1n temp=85 vdd=1.62 | 18.852 | 18.852 | met on the schematic |
+| detector settling on ATB with fast devices at 85 C and 1.62 V, a crossing of the specification's ranges | at most 50 | 18.238 | ns | ff_cold lbond=1n temp=85 vdd=1.62 | 18.238 | 18.238 | met on the schematic |
+| S11 at 1.5 GHz with 0.5 dB of margin to the specification's -10 dB, short bond wire | at most -10.5 | -13.272 | dB | ss_cold lbond=0.5n | -16.243 | -13.272 | met on the schematic |
+| S11 at 1.5 GHz of lna_core's netlist in the benches against its full rc extraction | at most 0.2 | 0.0064 | dB | ss_cold lbond=1n | 0.0015 | 0.0064 | met on the schematic |
+| least K, 10 MHz to 10 GHz, of lna_core's netlist in the benches against its full rc extraction | at most 0.05 | 0.0023 |  | ss_hot lbond=0.5n | 0 | 0.0023 | met on the schematic |
