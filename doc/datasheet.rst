@@ -199,45 +199,45 @@ gain at each level of the sweep beside the model's).
      - IIP3 (dBm)
      - input P1dB (dBm)
    * - tt, 0.5 nH
-     - 23.32
-     - -583
-     - -2.73
-     - -12.40
+     - 23.96
+     - -491
+     - -1.87
+     - -11.54
    * - tt, 1 nH
-     - 17.74
-     - -241
-     - -0.09
-     - -9.75
+     - 18.34
+     - -212
+     - 0.62
+     - -9.02
    * - ss_hot, 0.5 nH
-     - 25.52
-     - -842
-     - -3.93
-     - -13.60
+     - 26.47
+     - -665
+     - -2.75
+     - -12.42
    * - ss_hot, 1 nH
-     - 19.53
-     - -356
-     - -1.35
-     - -11.00
+     - 20.36
+     - -308
+     - -0.55
+     - -10.22
    * - ss_cold, 0.5 nH
-     - 23.53
-     - -1082
-     - -5.38
-     - -15.01
+     - 24.35
+     - -890
+     - -4.38
+     - -14.02
    * - ss_cold, 1 nH
-     - 18.02
-     - -438
-     - -2.61
-     - -12.27
+     - 18.73
+     - -384
+     - -1.87
+     - -11.54
    * - ff_cold, 0.5 nH
-     - 22.05
-     - -580
-     - -2.96
-     - -12.62
+     - 22.58
+     - -473
+     - -1.96
+     - -11.63
    * - ff_cold, 1 nH
-     - 16.47
-     - -200
-     - 0.40
-     - -9.27
+     - 16.99
+     - -163
+     - 1.43
+     - -8.24
 
 The specification asks for at least -12 dBm. Compression starts at M1's gate-source swing, which the input
 network's Q multiplies, not at the output stage: a load resistor of ten times the value raised the gain into the

@@ -59,7 +59,7 @@ same netlists. The whole table, with every locked and project row, is in [spec/t
 | Comparator offset sigma, untrimmed | at most 4 mV | 1.52 mV (mean 1.47 mV) | tt, 30 samples | cmp_offset | schematic |
 | IIP3, 50 ohm source and mixer load | at least -12 dBm | -4.38 dBm | ss_cold, 0.5 nH | model | model, k1 and k3 from the extracted transistors |
 | Model S21 against the transistors at 1.5 GHz | within 1 dB | 0.058 dB | ss_hot, 0.5 nH | model | model against extracted |
-| Input P1dB (record, `make linearity`) | none | P1DB_WORST | ss_cold, 0.5 nH | model | model |
+| Input P1dB (record, `make linearity`) | none | -14.0 dBm | ss_cold, 0.5 nH | model | model |
 | Reduction of the core against its full rc extraction, S11 and K (project rows) | within 0.2 dB and 0.05 | 0.0064 dB and 0.0023 | ss_cold, 1 nH and ss_hot, 0.5 nH | reduction_check | extracted |
 | Sequencer self-checking bench, failed checks | 0 | 0 | | seq_sim | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | seq_sim | RTL in Icarus |
@@ -90,7 +90,7 @@ over the 30 minutes that CI aims at; the run before it, on the commit before, to
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | in | gate of the input device, through the off-chip Lg of 12.6 nH (Q 30), one value for every corner, and a 22 pF DC block from the 50 ohm source |
+| RFIN | in | gate of the input device, through the off-chip Lg of 13.6 nH (Q 30), one value for every corner, and a 22 pF DC block from the 50 ohm source |
 | LSRC | in/out | source of the input device, to ground through the bond wire (0.5 to 1.0 nH, Q 20) |
 | RFOUT | out | cascode drain with the on-chip Ld, drives the 200 fF mixer input |
 | TONE | in | test-tone pad, 1.5 GHz at -10 dBm from a 50 ohm generator, in test mode only |
