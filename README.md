@@ -81,10 +81,14 @@ also carries the chip's ground bounce at 1.5 GHz, 7.0 to 10.4 mV peak to peak (d
 own rows, the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) and the records behind
 the VSS pin, the Lg value and the bias are described in the datasheet.
 
-`.ci/run` on a clean clone with an empty HOME took 1,814 s on 8 cores (its log's last line, "CI took 1814 s"), of
-which `signoff run signoff/suntap.toml` took 1,749 s (spec 1,289 s, the four planted faults 458 s). That is 14 s
-over the 30 minutes that CI aims at; the run before it, on the commit before, took 1,736 s, with the faults at
-353 s. The three drawn blocks' configurations ran beside it and took 15 to 32 s each.
+`.ci/run` on a clean clone with an empty HOME took 801 s on 8 cores (its log's last line, "CI took 801 s"), of
+which `signoff run signoff/suntap.toml` took 746 s (spec 597 s, the four planted faults 148 s), within the 30
+minutes that CI aims at. The three drawn blocks' configurations ran beside it and took 15 s (lna_bias), 20 s
+(tone_inj) and 132 s (lna_core, whose core_s21 row simulates the full rc extraction). The five longest ngspice runs
+of that CI run, read from the times of their run folders' files, were all bench selftest_nocas, which calibrates,
+checks the calibrated level and runs two sequences in one deck: 162 s at ff_cold with 0.5 nH, ss_hot with 1 nH and
+ff_cold with 1 nH, and 161 s at tt with 1 nH and ss_hot with 0.5 nH. The last run on the design before the faithful
+reduction, the floating injector plate and the redrawn core took 1,814 s, with spec at 1,289 s.
 
 ## Pins
 
