@@ -484,8 +484,9 @@ The test needs no RF probe and no calibration of the part:
 
 #. Hold TEST_EN low, apply VDD, a 1.5 GHz tone of -10 dBm at the TONE pad from a 50 ohm generator, VREF of
    0.175 V, and the 100 MHz clock at CLK. RFIN stays terminated by the application's source.
-#. Raise TEST_EN. The sequencer counts 10 ns cycles from the first clock edge after TEST_EN has been
-   synchronised.
+#. Raise TEST_EN at least 5 us after VDD has reached its level, once the bias has settled (bench startup). A
+   test raised before then can read FAIL on a healthy part. The sequencer counts 10 ns cycles from the first
+   clock edge after TEST_EN has been synchronised.
 #. Read PASS and FAIL 500 ns after TEST_EN rose. Exactly one is high, and it stays high until TEST_EN falls.
 #. Lower TEST_EN to clear both flags and power the test circuits down. A new test may start at once.
 

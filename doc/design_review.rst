@@ -4,9 +4,9 @@ Design review
 The plan was read for faults before any design work, by readings that had no part in writing it and worked each
 case by hand with numbers. Cases 1 to 9 come from that first review, cases 10 and 11 from a second reading of the
 plan and the specification, cases 12 to 17 from a reading of the first whole circuit, simulated with small
-changes to the board or to one device at a time, and cases 25 to 32 from a reading of the drawn core and its
-extraction. Cases 18 to 24 concern the gain step, which is not built yet. The table gives each failing case as it
-stood, the fix, and the test or run that now covers it.
+changes to the board or to one device at a time, cases 25 to 32 from a reading of the drawn core and its
+extraction, and case 33 from a self-test run after power-up. Cases 18 to 24 concern the gain step, which is not
+built yet. The table gives each failing case as it stood, the fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,9 @@ stood, the fix, and the test or run that now covers it.
      - Fully contacted p-tap rings, strapped to the VSS rails along their sides, separate M1 and M2 and surround each
        array. The reduction joins the two devices' body groups where they still meet.
      - rows s11 and k at every corner on the faithful netlist; bench reduction_check
+   * - 33
+     - No wait after power-up was given; TEST_EN raised 0.3 us after the ramp read FAIL on a healthy core at tt
+       and ss_cold.
+     - breaks pass
+     - TEST_EN at least 5 us after power-up (datasheet, README).
+     - row startup
