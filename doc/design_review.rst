@@ -216,8 +216,8 @@ built yet. The table gives each failing case as it stood, the fix, and the test 
        array. The reduction joins the two devices' body groups where they still meet.
      - rows s11 and k at every corner on the faithful netlist; bench reduction_check
    * - 33
-     - No wait after power-up was given; TEST_EN raised 0.3 us after the ramp read FAIL on a healthy core at tt
-       and ss_cold.
+     - No wait after power-up was given; a test raised while the bias still settles (within 3.17 us, bench
+       startup) can read FAIL on a healthy core.
      - breaks pass
      - TEST_EN at least 5 us after power-up (datasheet, README).
      - row startup

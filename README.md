@@ -108,8 +108,8 @@ reduction, the floating injector plate and the redrawn core took 1,814 s, with s
 
 ## Self-test
 
-The tester raises TEST_EN at least 5 us after power-up, with CLK running and the tone at the TONE pad, and reads
-PASS and FAIL 500 ns later. The sequence is counted in 10 ns cycles of CLK after TEST_EN has been synchronised.
+The tester raises TEST_EN at least 5 us after power-up (bench startup), with CLK running and the tone at the TONE
+pad, and reads PASS and FAIL 500 ns later. The sequence is counted in 10 ns cycles of CLK after TEST_EN has been synchronised.
 
 | Cycle | Action |
 |---|---|
